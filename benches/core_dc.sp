@@ -1,0 +1,33 @@
+Regulator core DC output
+
+* supplies and inputs
+Vvdd vdd_s 0 {vdd}
+Rvdd vdd_s vdd 1
+Vpump vp_s 0 {2*vdd}
+Rpump vp_s vpump {rpump}
+XCRES vpump 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vref vref_s 0 {vref}
+Rref vref_s vref 10k
+Ibias 0 ibias {ibias}
+Rbias ibias 0 10meg
+
+* regulator core, its load and the comparator's bias diode
+XDUT vpump 0 vdd en ibias vref vreg vreg pgtap ibpg regcore
+XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
+Rload vreg 0 {2.8/max(iload,1e-12)}
+XMPG ibpg ibpg vpump vpump sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+.param rpump=1.2k
+
+.control
+op
+let vout = v(vreg)
+let vp = v(vpump)
+let vg = v(xdut.gate)
+echo "vout = $&vout"
+echo "vpump_v = $&vp"
+echo "gate_v = $&vg"
+print v(xdut.fb) v(xdut.vref_ss) v(xdut.en_h) v(xdut.dis_h) v(xdut.nok_v) v(xdut.okr) v(pgtap) i(vpump)
+.endc
+.end

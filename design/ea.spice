@@ -1,0 +1,31 @@
+* Error amplifier
+.subckt ea VPUMP GND INP INN OUT IB ENB
++ w_in=10 l_in=2 w_ld=4 l_ld=4 w_t=8 w_p2=12 l_b=4 cc=5 rz=80
+
+* bias diode and mirrors
+XMB IB IB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l={l_b} ad=1 as=1 pd=5 ps=5 $ 2.5 uA reference, long L for mirror accuracy
+XMT tail IB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_t} l={l_b} ad={0.5*w_t} as={0.5*w_t} pd={2*w_t+1} ps={2*w_t+1} $ tail current, ratio w_t/2 of the reference
+XMP2 OUT IB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_p2} l={l_b} ad={0.5*w_p2} as={0.5*w_p2} pd={2*w_p2+1} ps={2*w_p2+1} $ second-stage load, its gate follows VPUMP so the output does too
+
+* input pair, two units a side for a common centroid
+XMIP1 n1 INP tail VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*w_in+1} ps={2*w_in+1} $ large area against offset and flicker noise
+XMIP2 n1 INP tail VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*w_in+1} ps={2*w_in+1} $ matched unit
+XMIN1 nd INN tail VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*w_in+1} ps={2*w_in+1} $ matched unit
+XMIN2 nd INN tail VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_in} l={l_in} ad={0.5*w_in} as={0.5*w_in} pd={2*w_in+1} ps={2*w_in+1} $ matched unit
+
+* mirror load
+XML1 nd nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w={w_ld} l={l_ld} ad={0.5*w_ld} as={0.5*w_ld} pd={2*w_ld+1} ps={2*w_ld+1} $ long L, low gm so its mismatch stays small at the input
+XML2 n1 nd GND GND sky130_fd_pr__nfet_g5v0d10v5 w={w_ld} l={l_ld} ad={0.5*w_ld} as={0.5*w_ld} pd={2*w_ld+1} ps={2*w_ld+1} $ matched to XML1
+
+* second stage
+XM2 OUT n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w={2*w_ld*w_p2/w_t} l={l_ld} ad={w_ld*w_p2/w_t} as={w_ld*w_p2/w_t} pd={4*w_ld*w_p2/w_t+1} ps={4*w_ld*w_p2/w_t+1} $ the load's W/L scaled by the current ratio, so n1 sits at the mirror's gate voltage and the offset is nil
+
+* Miller capacitor and nulling resistor
+XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc*500)} l={sqrt(cc*500)} $ sets the dominant pole; bottom plate on the driven output
+XRZ n1 nz GND sky130_fd_pr__res_high_po w=0.69 l={max(2,(rz*1000-409)*0.689/325-0.247)} $ above 1/gm2, so its zero falls below the loop crossover
+Cw_out OUT GND {0.02*cc*1e-12} $ estimate: Miller bottom plate to substrate
+Cw_n1 n1 GND 5f $ estimate: wiring
+
+* disable switch
+XMD1 n1 ENB nd GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ parks n1 on the mirror's gate voltage while the pull-up holds the output, so start-up needs no slew of n1
+.ends ea
