@@ -84,7 +84,8 @@ Vprobe_b vsense_b vreg_b dc 0 ac 0
 Iprobe_b 0 vsense_b dc 0 ac 0
 
 * copies e (100 uA) and f (no load): rejection and DC error, the ripple injected at the VPUMP node itself
-Vpe vpump_e 0 dc {{2*vdd-{RPUMP}*145e-6}} ac 1
+Vpe vpump_base 0 dc {{2*vdd}} ac 1
+Vdelta vpump_e vpump_base dc {{-{RPUMP}*145e-6}}
 XE vpump_e vdd en_on vreg_e vreg_e corecopy iload=1e-4
 XF vpump_e vdd en_on vreg_f vreg_f corecopy iload=0
 
@@ -148,9 +149,9 @@ def _psr_commands():
 
 
 def _line_commands():
-    # DC error at the lowest and highest VPUMP of the headroom budget
+    # DC error from the lowest VPUMP of the headroom budget (2 VDD less 0.29 V) to 2 VDD
     return [
-        "dc vpe 3.13 3.78 0.65",
+        "dc vdelta -0.29 0 0.29",
         "let err_a = abs(v(vreg_e) - 2.8)*1000",
         "let err_b = abs(v(vreg_f) - 2.8)*1000",
         "meas dc err_a_max max err_a",

@@ -1,0 +1,55 @@
+# Jars build, simulation and tests
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full crossings clean
+
+all: netlist
+
+# Top-level netlist from the xschem schematic
+netlist: build/xschem/jars.spice
+
+build/xschem/jars.spice: xschem/jars.sch $(wildcard xschem/*.sym) xschem/netlist.sh
+	bash xschem/netlist.sh
+
+# Python packages from PyPI, in a folder of the build
+venv: $(VENV)/.done
+
+$(VENV)/.done: sizing/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --upgrade pip
+	$(VPY) -m pip install --quiet -r sizing/requirements.txt
+	touch $@
+
+# Whole circuit at the typical corner, 100 uA and no load
+sim: netlist
+	signoff sim signoff/jars.toml pump --corner typical --samples 0
+
+# The checks that CI runs
+test: pytest signoff
+
+pytest: venv netlist
+	$(VPY) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# Corner-based sizing of the error amplifier, logged in runs/
+size-ea: venv
+	$(VPY) -m sizing.cbd sizing.ea_problem --passes 4 --evals 120 --seed 1 --workers 8 \
+		--log runs/size-ea.log
+
+# The same optimiser, start and seed with every corner simulated for every candidate
+size-ea-full: venv
+	$(VPY) -m sizing.cbd sizing.ea_problem --mode full --passes 4 --evals 120 --seed 1 --workers 8 \
+		--log runs/size-ea-full.log
+
+clean:
+	rm -rf build

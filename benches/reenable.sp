@@ -1,0 +1,51 @@
+Whole circuit re-enabled after a 2 us EN-low pulse
+
+.include build/xschem/jars.spice
+
+* supplies and inputs, each through its source impedance
+Vvdd vdd_s 0 {vdd}
+Rvdd vdd_s vdd 1
+Vclk clk_s 0 pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 1k
+Ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd} 15u {vdd} 15.0005u 0 17u 0 17.0005u {vdd})
+Ren en_s en 1k
+Vref vref_s 0 {vref}
+Rref vref_s vref 10k
+Ibias 0 ibias {ibias}
+Rbias ibias 0 10meg
+
+* the IP and its load
+XJARS vdd 0 clk en vref ibias vreg pg jars
+XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
+Rload vreg 0 {2.8/max(iload,1e-12)}
+Cpg pg 0 10f
+
+.control
+save v(vreg) v(pg) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2)
+tran 0.5n 32u 0 0.5n
+
+* output left when EN rises again, and the second start
+meas tran vreg_reenable_v find v(vreg) at=17u
+meas tran vout avg v(vreg) from=30u to=32u
+let band = abs(v(vreg)-vout)-0.02*vout
+meas tran t_exit when band=0 cross=last
+let settle = (t_exit-17u)*1e6
+echo "settle_reenable_us = $&settle"
+meas tran pg_low_max_v max v(pg) from=15.3u to=17u
+meas tran t_pg1 when v(pg)=0.9 rise=1
+meas tran t_pg2 when v(pg)=0.9 rise=2
+let pg1 = (t_pg1-1u)*1e6
+let pg2 = (t_pg2-17u)*1e6
+echo "pg_first_us = $&pg1"
+echo "pg_reenable_us = $&pg2"
+
+* junction bias over both starts
+let fwd1 = v(xjars.xdbl.top1)-v(xjars.xdbl.well1)
+let fwd2 = v(xjars.xdbl.top2)-v(xjars.xdbl.well2)
+let fwd = (fwd1+fwd2)/2+abs(fwd1-fwd2)/2
+meas tran plate_fwd_v max fwd from=0 to=32u
+let plate = (v(xjars.xdbl.top1)+v(xjars.xdbl.top2))/2-abs(v(xjars.xdbl.top1)-v(xjars.xdbl.top2))/2
+meas tran plate_min_v min plate from=0 to=32u
+meas tran vreg_peak_v max v(vreg) from=17u to=32u
+.endc
+.end

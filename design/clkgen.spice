@@ -1,0 +1,94 @@
+* Jars clock generator
+.subckt clkgen VDD GND CLK EN BP1 BP2
+
+* input buffer
+XMbuf1p clock_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ light load on the 1 kohm clock source
+XMbuf1n clock_b CLK GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light load on the 1 kohm clock source
+XMbuf2p clock clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives one gating NAND
+XMbuf2n clock clock_b GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives one gating NAND
+
+* phase splitter
+* The pass gate stands in for the second inverter of the other phase, so both phases leave clock_b after one matched delay.
+XMpassn clock_late VDD clock_b GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay matched to the clock inverter
+XMpassp clock_late GND clock_b VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ delay matched to the clock inverter
+
+* enable gating, phase 1
+XMen1pa drive1_b clock VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND matched to phase 2
+XMen1pb drive1_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND matched to phase 2
+XMen1na drive1_b clock enable1_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMen1nb enable1_mid EN GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+
+* enable gating, phase 2
+XMen2pa drive2_b clock_late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND matched to phase 1
+XMen2pb drive2_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ NAND matched to phase 1
+XMen2na drive2_b clock_late enable2_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMen2nb enable2_mid EN GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+
+* break-before-make, phase 1
+* The NOR waits for gate_n1 to fall before it starts the pull-up, and the NAND waits for gate_p1 to rise before it starts the pull-down, so the output pair never conducts together.
+XMnor1pa nor1_mid drive1_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair against the NOR's weak pull-up
+XMnor1pb pull1 gate_n1 nor1_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair against the NOR's weak pull-up
+XMnor1na pull1 drive1_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XMnor1nb pull1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XMnand1pa push1 drive1_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum for a balanced NAND
+XMnand1pb push1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum for a balanced NAND
+XMnand1na push1 gate_p1 nand1_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMnand1nb nand1_mid drive1_b GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+
+* pull-up predriver, phase 1
+XMpre1p1 pull1_b pull1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ taper of about 4
+XMpre1n1 pull1_b pull1 GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ taper of about 4
+XMpre1p2 pull1_c pull1_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ taper of about 4
+XMpre1n2 pull1_c pull1_b GND GND sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ taper of about 4
+XMpre1p3 gate_p1 pull1_c VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=2  $ about 0.5 ns on the 0.3 pF output gate, less crowbar than a stronger stage
+XMpre1n3 gate_p1 pull1_c GND GND sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 0.5 ns on the 0.3 pF output gate, less crowbar than a stronger stage
+
+* pull-down predriver, phase 1
+XMpre1p4 push1_b push1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ taper of about 3
+XMpre1n4 push1_b push1 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ taper of about 3
+XMpre1p5 push1_c push1_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ buffers the NAND
+XMpre1n5 push1_c push1_b GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffers the NAND
+XMpre1p6 gate_n1 push1_c VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about 0.5 ns on the 0.07 pF output gate
+XMpre1n6 gate_n1 push1_c GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 0.5 ns on the 0.07 pF output gate
+
+* plate driver, phase 1
+XMout1p BP1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
+XMout1n BP1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
+
+* break-before-make, phase 2
+XMnor2pa nor2_mid drive2_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair against the NOR's weak pull-up
+XMnor2pb pull2 gate_n2 nor2_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair against the NOR's weak pull-up
+XMnor2na pull2 drive2_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XMnor2nb pull2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XMnand2pa push2 drive2_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum for a balanced NAND
+XMnand2pb push2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum for a balanced NAND
+XMnand2na push2 gate_p2 nand2_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMnand2nb nand2_mid drive2_b GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+
+* pull-up predriver, phase 2
+XMpre2p1 pull2_b pull2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ taper of about 4
+XMpre2n1 pull2_b pull2 GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ taper of about 4
+XMpre2p2 pull2_c pull2_b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ taper of about 4
+XMpre2n2 pull2_c pull2_b GND GND sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ taper of about 4
+XMpre2p3 gate_p2 pull2_c VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16 nf=2  $ about 0.5 ns on the 0.3 pF output gate, less crowbar than a stronger stage
+XMpre2n3 gate_p2 pull2_c GND GND sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ about 0.5 ns on the 0.3 pF output gate, less crowbar than a stronger stage
+
+* pull-down predriver, phase 2
+XMpre2p4 push2_b push2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ taper of about 3
+XMpre2n4 push2_b push2 GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ taper of about 3
+XMpre2p5 push2_c push2_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ buffers the NAND
+XMpre2n5 push2_c push2_b GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ buffers the NAND
+XMpre2p6 gate_n2 push2_c VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ about 0.5 ns on the 0.07 pF output gate
+XMpre2n6 gate_n2 push2_c GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 0.5 ns on the 0.07 pF output gate
+
+* plate driver, phase 2
+XMout2p BP2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
+XMout2n BP2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
+
+* wire loads
+Cw_gate_p1 gate_p1 GND 10f  $ estimate, gate bus along the 16 fingers
+Cw_gate_p2 gate_p2 GND 10f  $ estimate, gate bus along the 16 fingers
+Cw_BP1 BP1 GND 20f  $ estimate, route to the plate
+Cw_BP2 BP2 GND 20f  $ estimate, route to the plate
+
+.ends clkgen

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2
+* written by xschem/draw_views.py
+}
+G {}
+K {type=subcircuit
+spice_sym_def="** ea is design/ea.spice"
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 80 0 {}
+L 4 80 0 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 0 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VPUMP dir=inout}
+L 4 -100 20 -80 20 {}
+T {VPUMP} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=GND dir=inout}
+L 4 -100 40 -80 40 {}
+T {GND} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=INP dir=in}
+L 4 -100 60 -80 60 {}
+T {INP} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=INN dir=in}
+L 4 -100 80 -80 80 {}
+T {INN} -75 74 0 0 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=OUT dir=out}
+L 4 100 20 80 20 {}
+T {OUT} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=IB dir=inout}
+L 4 -100 100 -80 100 {}
+T {IB} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ENB dir=in}
+L 4 -100 120 -80 120 {}
+T {ENB} -75 114 0 0 0.2 0.2 {}
+T {@symname} 0 62 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 -20 0 0 0.2 0.2 {hcenter=true}
