@@ -43,12 +43,12 @@ signoff: netlist
 
 # Corner-based sizing of the error amplifier, logged in runs/
 size-ea: venv
-	$(VPY) -m sizing.cbd sizing.ea_problem --passes 4 --evals 120 --seed 1 --workers 8 \
+	$(VPY) -m sizing.cbd sizing.ea_problem --passes 4 --evals 100 --seed 1 --workers 6 \
 		--log runs/size-ea.log
 
 # The same optimiser, start and seed with every corner simulated for every candidate
 size-ea-full: venv
-	$(VPY) -m sizing.cbd sizing.ea_problem --mode full --passes 4 --evals 120 --seed 1 --workers 8 \
+	$(VPY) -m sizing.cbd sizing.ea_problem --mode full --passes 4 --evals 100 --seed 1 --workers 6 \
 		--log runs/size-ea-full.log
 
 clean:

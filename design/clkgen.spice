@@ -52,8 +52,8 @@ XMpre1p6 gate_n1 push1_c VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0
 XMpre1n6 gate_n1 push1_c GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 0.5 ns on the 0.07 pF output gate
 
 * plate driver, phase 1
-XMout1p BP1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
-XMout1n BP1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
+XMout1p BP1 gate_p1 supply_strong VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
+XMout1n BP1 gate_n1 ground_strong GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
 
 * break-before-make, phase 2
 XMnor2pa nor2_mid drive2_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ series pair against the NOR's weak pull-up
@@ -82,8 +82,40 @@ XMpre2p6 gate_n2 push2_c VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0
 XMpre2n6 gate_n2 push2_c GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 0.5 ns on the 0.07 pF output gate
 
 * plate driver, phase 2
-XMout2p BP2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
-XMout2n BP2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
+XMout2p BP2 gate_p2 supply_strong VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
+XMout2n BP2 gate_n2 ground_strong GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
+
+
+* soft plate drivers
+XMsoft1p soft1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsoft1n soft1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRsoft1 soft1 BP1 GND sky130_fd_pr__res_high_po w=4 l=11.5
+XMsoft2p soft2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsoft2n soft2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRsoft2 soft2 BP2 GND sky130_fd_pr__res_high_po w=4 l=11.5
+
+* start-up delay
+XMenbp enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMenbn enable_b EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRdelay EN delay GND sky130_fd_pr__res_high_po w=0.69 l=847
+XCdelay delay GND sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+XMreset delay enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdel1p delay_b delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdel1n delay_b delay GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdel2p delay_done delay_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdel2n delay_done delay_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* strong driver enable
+XMstr1pa strong_b1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMstr1pb strong_b1 delay_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMstr1na strong_b1 EN strong_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMstr1nb strong_mid delay_done GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMstr2p strong strong_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMstr2n strong strong_b1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMstr3p strong_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=2
+XMstr3n strong_b strong GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMhead supply_strong strong_b VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=0.15 ad=104.4 as=104.4 pd=740.88 ps=740.88 nf=64
+XMfoot ground_strong strong GND GND sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=27.84 as=27.84 pd=198.96 ps=198.96 nf=16
 
 * wire loads
 Cw_gate_p1 gate_p1 GND 10f  $ estimate, gate bus along the 16 fingers

@@ -1,6 +1,7 @@
 * Error amplifier
 .subckt ea VPUMP GND INP INN OUT IB ENB
-+ w_in=10 l_in=2 w_ld=4 l_ld=4 w_t=8 w_p2=12 l_b=4 cc=5 rz=80
++ w_in=16.78 l_in=2.26 w_ld=4.79 l_ld=2.88 w_t=7.83 w_p2=12.59 l_b=4 cc=9.22 rz=79.84
+* Every parameter but l_b comes from the corner-based search in runs/size-ea.log, rounded to 10 nm, 10 fF and 10 ohm.
 
 * bias diode and mirrors
 XMB IB IB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l={l_b} ad=1 as=1 pd=5 ps=5 $ 2.5 uA reference, long L for mirror accuracy

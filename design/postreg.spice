@@ -1,6 +1,7 @@
 * Post-regulator
 .subckt postreg VPUMP GND GATE VREG VSENSE FB PGTAP
-+ w_pass=40 c_gate=10 c_ff=4
++ w_pass=40 c_gate=7.67 c_ff=4.95
+* c_gate and c_ff come from the corner-based search in runs/size-ea.log.
 
 * pass device
 XMPASS VREG GATE VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w={w_pass} l=0.5 nf=4 ad={0.25*w_pass} as={0.3*w_pass} pd={0.5*w_pass+8} ps={0.75*w_pass+10} $ 110 uA with under 200 mV of dropout at the slow corner

@@ -1,6 +1,7 @@
 * Regulator core
 .subckt regcore VPUMP GND VDD EN IBIAS VREF VREG VSENSE PGTAP IBPG
-+ r_ss=50
++ r_ss=53.95
+* r_ss comes from the corner-based search in runs/size-ea.log.
 
 * enable inverter and output discharge, VDD domain
 XMI1P enb_v EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two small gates

@@ -83,11 +83,14 @@ XB vpump_b vdd en_on vreg_b vsense_b corecopy iload=0
 Vprobe_b vsense_b vreg_b dc 0 ac 0
 Iprobe_b 0 vsense_b dc 0 ac 0
 
-* copies e (100 uA) and f (no load): rejection and DC error, the ripple injected at the VPUMP node itself
-Vpe vpump_base 0 dc {{2*vdd}} ac 1
-Vdelta vpump_e vpump_base dc {{-{RPUMP}*145e-6}}
+* copies e (100 uA) and f (no load) at the lowest VPUMP of the headroom budget, g and h at 2 VDD:
+* DC error, and rejection with the ripple injected at the VPUMP node itself
+Vpe vpump_e 0 dc {{2*vdd-0.29}} ac 1
 XE vpump_e vdd en_on vreg_e vreg_e corecopy iload=1e-4
 XF vpump_e vdd en_on vreg_f vreg_f corecopy iload=0
+Vpg vpump_g 0 dc {{2*vdd}}
+XG vpump_g vdd en_on vreg_g vreg_g corecopy iload=1e-4
+XH vpump_g vdd en_on vreg_h vreg_h corecopy iload=0
 
 * copies c (100 uA) and d (no load): start-up from EN, VPUMP behind the pump's resistance
 Vpsrc vpsrc 0 {{2*vdd}}
@@ -113,10 +116,12 @@ def _op_commands():
     lines = ["destroy all", "op"]
     lines.append("let vout_a = v(vreg_a)")
     lines.append("let vout_b = v(vreg_b)")
+    for copy in "efgh":
+        lines.append(f"let err_{copy} = abs(v(vreg_{copy}) - {VOUT})*1000")
     for key in ("tail", "load2", "stage2"):
         lines.append(f"let sat_{key} = abs({_DEV[key]}[vds]) - abs({_DEV[key]}[vdsat])")
     lines.append(f"let iq_amp = abs({_DEV['bias']}[id]) + abs({_DEV['tail']}[id]) + abs({_DEV['load2']}[id])")
-    lines.append("print vout_a vout_b sat_tail sat_load2 sat_stage2 iq_amp")
+    lines.append("print vout_a vout_b err_e err_f err_g err_h sat_tail sat_load2 sat_stage2 iq_amp")
     return lines
 
 
@@ -127,13 +132,13 @@ def _loop_commands():
         "alter @vprobe_b[acmag] = 1",
         "alter @iprobe_a[acmag] = 0",
         "alter @iprobe_b[acmag] = 0",
-        "ac dec 20 1 100meg",
+        "ac dec 10 1 100meg",
         "wrdata loop_v.txt v(vreg_a) v(vsense_a) i(vprobe_a) v(vreg_b) v(vsense_b) i(vprobe_b)",
         "alter @vprobe_a[acmag] = 0",
         "alter @vprobe_b[acmag] = 0",
         "alter @iprobe_a[acmag] = 1",
         "alter @iprobe_b[acmag] = 1",
-        "ac dec 20 1 100meg",
+        "ac dec 10 1 100meg",
         "wrdata loop_i.txt v(vreg_a) v(vreg_b)",
         "alter @iprobe_a[acmag] = 0",
         "alter @iprobe_b[acmag] = 0",
@@ -148,25 +153,14 @@ def _psr_commands():
     ]
 
 
-def _line_commands():
-    # DC error from the lowest VPUMP of the headroom budget (2 VDD less 0.29 V) to 2 VDD
-    return [
-        "dc vdelta -0.29 0 0.29",
-        "let err_a = abs(v(vreg_e) - 2.8)*1000",
-        "let err_b = abs(v(vreg_f) - 2.8)*1000",
-        "meas dc err_a_max max err_a",
-        "meas dc err_b_max max err_b",
-    ]
-
-
 def _startup_commands():
     return [
-        f"tran 20n {TRAN_STOP}",
+        f"tran 50n {TRAN_STOP}",
         "wrdata startup.txt v(vreg_c) v(vreg_d)",
     ]
 
 
-commands = _op_commands() + _loop_commands() + _psr_commands() + _line_commands() + _startup_commands()
+commands = _op_commands() + _loop_commands() + _psr_commands() + _startup_commands()
 
 
 def _loop_gain(vx, vy, current, vx2):
@@ -228,8 +222,7 @@ def measure(folder, printed):
     figures["error_mv"] = max(
         abs(vout_a - VOUT) * 1e3,
         abs(vout_b - VOUT) * 1e3,
-        meas.require(printed, "err_a_max"),
-        meas.require(printed, "err_b_max"),
+        *(meas.require(printed, f"err_{copy}") for copy in "efgh"),
     )
 
     # start-up from EN at both loads

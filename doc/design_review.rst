@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B5 were found while the circuit was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A dead time with both bottom plates low turns both transfer PMOS on backwards, and an overlap turns both precharge NMOS on backwards. Supply current and VPUMP dips grow.
+     - blocker
+     - BP1 and BP2 are complementary and cross at mid-swing. The non-overlap acts inside each plate driver as break-before-make between its output PMOS and NMOS.
+     - Own row ``phase_skew`` (doubler bench, every corner), the doubler bench's ``rev_charge_pc``, and the locked ``iq`` row (pump bench at typical).
+   * - R2
+     - At the slow corner the precharge NMOS in the substrate has a threshold equal to its gate drive, so the pump cannot deliver 145 uA above 3.13 V.
+     - major
+     - The precharge pair sits in an isolated p-well with its body on VDD. The headroom budget is taken at MIM low.
+     - Own row ``pump_headroom`` (doubler bench, VPUMP at 145 uA, every corner) and the locked ``main``, ``vout`` and ``startup`` rows at the slow corner.
+   * - R3
+     - With the pass device fully on at start-up, the output overshoots by 9% at the slow corner and reaches 3.7 V at the fast corner with no load.
+     - major
+     - A soft start on the amplifier's reference (an RC of res_high_po and 20 pF released with the regulator), the pass device held off until VPUMP is up, and the pass gate parked at a replica's voltage so that the loop never slews from saturation.
+     - Own row ``startup_peak`` (pump bench, 0 and 100 uA, every corner), the locked ``startup`` and ``settle`` rows, and the search's start-up and overshoot requirements.
+   * - R4
+     - Above the Miller zero the pass gate does not follow VPUMP, so the ripple rejection at 10 MHz to 20 MHz is only 21 dB to 27 dB.
+     - major
+     - A MIM capacitor from the pass gate to VPUMP, sized by the corner-based search together with the Miller network. The rejection is measured with the ripple injected at the VPUMP node itself.
+     - Own rows ``psr_10m`` and ``psr_20m`` (loop bench, every corner), the locked ``ripple`` row, and the search's rejection requirements.
+   * - R5
+     - At start-up and re-enable a top plate rises above its transfer PMOS well, or falls below ground, and injects charge into the substrate.
+     - major
+     - Each transfer PMOS well follows the higher of VPUMP and its own top plate through a bulk selector, and the precharge pair sits in an isolated p-well. The selector lags the fastest plate edges, so the forward bias still exceeds the 0.3 V target; see signoff/pending.
+     - Own rows ``plate_bias_start``, ``plate_bias_reenable`` and ``plate_negative`` (pump bench from a discharged start, re-enable bench with a 2 us EN-low pulse).
+   * - R6
+     - Wiring a common-centroid input pair straight keeps every unit's nets, so a planted layout fault of that kind passes LVS.
+     - major
+     - The planted layout fault lands one input-pair unit's gate strap on the other input. The layout is not drawn yet, so the fault is not in place.
+     - Not built yet; listed in signoff/pending.
+   * - R7
+     - With PG stuck low the test mode gives no verdict, and the count error can reach 2.98 cycles.
+     - minor
+     - EN passes the same two-flop depth as PG, DONE rises on PG or at saturation, and PASS needs PG. The test-mode logic is not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - S1
+     - With the deep n-well under the precharge pair on VPUMP, its junction to the p-well on VDD is forward-biased at every power-up and charges the reservoir through a vertical PNP into the substrate.
+     - major
+     - The deep n-well is tied to VDD with the p-well, so that junction never sees bias. The doubler netlist carries the p-well to deep n-well and substrate to deep n-well diodes with estimated areas.
+     - Doubler netlist; the pump bench from a discharged start.
+   * - S2
+     - After a short EN-low pulse the 200 pF output keeps most of its charge, so power-good rises within a few clocks of the second enable and a good die fails its test count.
+     - major
+     - An NMOS driven from VDD discharges VREG while EN is low, without needing VPUMP. EN must stay low for at least 2 us between enables. A re-enable case belongs in the co-simulation, which is not built yet.
+     - Own rows ``reenable_discharge`` and ``reenable_pg`` (re-enable bench, every corner); the co-simulation case is listed in signoff/pending.
+   * - B1
+     - At re-enable PG pulsed high for 190 ns with VREG at 14 mV, because the comparator's bias was switched off with EN and kept a stale decision.
+     - major
+     - The comparator's bias is no longer switched by EN, and its output node is cleared while EN is low (doc/notes/pgcomp-reenable-pulse.md).
+     - Own row ``reenable_pg``.
+   * - B2
+     - The VPUMP detector tripped at VDD + 1.25 V when cold, leaving about 0.2 V to the lowest VPUMP at the slow corner.
+     - major
+     - The detector runs in weak inversion and trips at VDD + 0.56 V to VDD + 1.03 V over the 17 corners of the search (doc/notes/regcore-vpump-detector.md).
+     - The search's DC error requirement at the lowest VPUMP of the budget.
+   * - B3
+     - The amplifier's and the core's bias diodes sat on inner nets, so the amplifier ran on leakage.
+     - major
+     - Both diodes sit on their ports (doc/notes/regcore-bias-pins.md).
+     - Loop bench and the search's supply-current requirement.
+   * - B4
+     - The output did not move until 4 us after EN and then overshot by up to 15%.
+     - major
+     - The first stage parks at its operating point and the pass gate at a replica's voltage while disabled (doc/notes/regcore-startup.md).
+     - Own row ``startup_peak`` and the locked ``startup`` rows.
+   * - B5
+     - While EN is low the clock stops with both plates low, so both transfer PMOS conduct from VPUMP back into the flying capacitors and VPUMP bleeds to about VDD plus a threshold.
+     - minor
+     - None. Nothing is delivered while disabled, and re-enable starts from the lower VPUMP, which the re-enable bench covers.
+     - Re-enable bench.
