@@ -1,12 +1,13 @@
 # Jars build, simulation and tests
 
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full crossings clean
+.PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full review clean
 
 all: netlist
 
@@ -50,6 +51,15 @@ size-ea: venv
 size-ea-full: venv
 	$(VPY) -m sizing.cbd sizing.ea_problem --mode full --passes 4 --evals 100 --seed 1 --workers 6 \
 		--log runs/size-ea-full.log
+
+# Benches behind the design review's findings at the three corners, logged in runs/
+review: netlist
+	@set -o pipefail; for corner in typical slow fast; do \
+		for bench in doubler pump reenable loop; do \
+			echo "signoff sim signoff/jars.toml $$bench --corner $$corner --samples 0"; \
+			signoff sim signoff/jars.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done 2>&1 | tee runs/review.log
 
 clean:
 	rm -rf build

@@ -50,6 +50,10 @@ let fwd1 = v(xjars.xdbl.top1)-v(xjars.xdbl.well1)
 let fwd2 = v(xjars.xdbl.top2)-v(xjars.xdbl.well2)
 let fwd = (fwd1+fwd2)/2+abs(fwd1-fwd2)/2
 meas tran plate_fwd_v max fwd from=0 to=25u
+let drain1 = v(xjars.vpump)-v(xjars.xdbl.well1)
+let drain2 = v(xjars.vpump)-v(xjars.xdbl.well2)
+let drain = (drain1+drain2)/2+abs(drain1-drain2)/2
+meas tran drain_fwd_v max drain from=0 to=25u
 let plate = (v(xjars.xdbl.top1)+v(xjars.xdbl.top2))/2-abs(v(xjars.xdbl.top1)-v(xjars.xdbl.top2))/2
 meas tran plate_min_v min plate from=0 to=25u
 .endc

@@ -85,42 +85,66 @@ XMpre2n6 gate_n2 push2_c GND GND sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 a
 XMout2p BP2 gate_p2 supply_strong VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=26.1 as=26.1 pd=185.22 ps=185.22 nf=16  $ 25 ohm at the slow corner, matched to the pull-down
 XMout2n BP2 gate_n2 ground_strong GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ 24 ohm at the slow corner, matched to the pull-up
 
-
 * soft plate drivers
-XMsoft1p soft1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMsoft1n soft1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRsoft1 soft1 BP1 GND sky130_fd_pr__res_high_po w=4 l=11.5
-XMsoft2p soft2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMsoft2n soft2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRsoft2 soft2 BP2 GND sky130_fd_pr__res_high_po w=4 l=11.5
+* For the first microseconds after EN only these drive the plates, through about 1.8 kohm, so that a top plate never outruns its well selector while VPUMP is low. They share the gates of the output pair and keep its break-before-make.
+XMsoft1p soft1 gate_p1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ small against the resistor, so the corners move the edge little
+XMsoft1n soft1 gate_n1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small against the resistor, so the corners move the edge little
+XRsoft1 soft1 BP1 GND sky130_fd_pr__res_high_po w=4 l=19.5  $ about 1.6 kohm, 4 um wide for the 1 mA edge current
+XMsoft2p soft2 gate_p2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ small against the resistor, so the corners move the edge little
+XMsoft2n soft2 gate_n2 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small against the resistor, so the corners move the edge little
+XRsoft2 soft2 BP2 GND sky130_fd_pr__res_high_po w=4 l=19.5  $ about 1.6 kohm, 4 um wide for the 1 mA edge current
 
 * start-up delay
-XMenbp enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMenbn enable_b EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRdelay EN delay GND sky130_fd_pr__res_high_po w=0.69 l=847
-XCdelay delay GND sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-XMreset delay enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdel1p delay_b delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMdel1n delay_b delay GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMdel2p delay_done delay_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdel2n delay_done delay_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The reset switches clear both delays as soon as EN falls, so a 2 us EN-low pulse restarts with soft edges.
+XMenbp enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives two reset switches
+XMenbn enable_b EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives two reset switches
+XRdelay EN delay GND sky130_fd_pr__res_high_po w=0.69 l=847  $ about 400 kohm
+XCdelay delay GND sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6  $ 15 pF, soft edges for about 3 us at the slow corner, long enough for VPUMP to pass 3 V
+XMreset delay enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 15 pF in a few ns
+XMdel1p delay_b delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp
+XMdel1n delay_b delay GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp
+XMdel2p delay_done delay_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ squares up the slow edge
+XMdel2n delay_done delay_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ squares up the slow edge
 
-* strong driver enable
-XMstr1pa strong_b1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMstr1pb strong_b1 delay_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMstr1na strong_b1 EN strong_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMstr1nb strong_mid delay_done GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMstr2p strong strong_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMstr2n strong strong_b1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMstr3p strong_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=2
-XMstr3n strong_b strong GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMhead supply_strong strong_b VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=0.15 ad=104.4 as=104.4 pd=740.88 ps=740.88 nf=64
-XMfoot ground_strong strong GND GND sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=27.84 as=27.84 pd=198.96 ps=198.96 nf=16
+* medium drive
+* The output pair first runs through these small switches. Going straight from the soft drivers to full strength while VPUMP is still low would lift a plate 0.5 V over its well on the next edge.
+XMmed1pa medium_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum NAND, EN clears it without waiting for the delay
+XMmed1pb medium_b delay_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum NAND
+XMmed1na medium_b EN medium_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMmed1nb medium_mid delay_done GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMmed2p medium medium_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum
+XMmed2n medium medium_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XMheadmed supply_strong medium_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 500 ohm in series with the pull-ups
+XMfootmed ground_strong medium GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 400 ohm in series with the pull-downs
+
+* second delay
+XRdelay2 delay_done delay2 GND sky130_fd_pr__res_high_po w=0.69 l=424  $ about 200 kohm
+XCdelay2 delay2 GND sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, a few hundred ns of medium drive for VPUMP to settle
+XMreset2 delay2 enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 5 pF in a few ns
+XMdel3p delay2_b delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp
+XMdel3n delay2_b delay2 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp
+XMdel4p delay2_done delay2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ squares up the slow edge
+XMdel4n delay2_done delay2_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ squares up the slow edge
+
+* full drive
+* EN reaches these switches three gates ahead of the plates, so the last edge before a stop is a soft one too.
+XMstr1pa strong_b1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum NAND
+XMstr1pb strong_b1 delay2_done VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum NAND
+XMstr1na strong_b1 EN strong_mid GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMstr1nb strong_mid delay2_done GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the unit width
+XMstr2p strong strong_b1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drives the 0.2 pF footer gate and the next stage
+XMstr2n strong strong_b1 GND GND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the 0.2 pF footer gate and the next stage
+XMstr3p strong_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.16 ps=49.16 nf=2  $ drives the 1 pF header gate
+XMstr3n strong_b strong GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ drives the 1 pF header gate
+XMhead supply_strong strong_b VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=0.15 ad=104.4 as=104.4 pd=740.88 ps=740.88 nf=64  $ 6 ohm at the slow corner, shared by both pull-ups, which never conduct together
+XMfoot ground_strong strong GND GND sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=27.84 as=27.84 pd=198.96 ps=198.96 nf=16  $ 6 ohm at the slow corner, shared by both pull-downs
 
 * wire loads
 Cw_gate_p1 gate_p1 GND 10f  $ estimate, gate bus along the 16 fingers
 Cw_gate_p2 gate_p2 GND 10f  $ estimate, gate bus along the 16 fingers
 Cw_BP1 BP1 GND 20f  $ estimate, route to the plate
 Cw_BP2 BP2 GND 20f  $ estimate, route to the plate
+Cw_supply_strong supply_strong GND 50f  $ estimate, rail along both output stages
+Cw_ground_strong ground_strong GND 50f  $ estimate, rail along both output stages
 
 .ends clkgen

@@ -16,24 +16,16 @@ XMtx1 VPUMP top2 top1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=45 as=45
 XMtx2 VPUMP top1 top2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=45 as=45 pd=189 ps=189 nf=16  $ about 140 ohm at the slow corner, sets most of the pump's resistance
 
 * bulk selectors
-* A start-up plate edge of 0.2 ns outruns these switches, so the well can lag its plate for a fraction of a nanosecond.
-XMsel1a well1 g1 top1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=45 as=45 pd=189 ps=189 nf=16  $ holds well1 on top1 while VPUMP is low, wide for the start-up edge
+* While VPUMP is low each well rests a threshold above VPUMP, so its plate's rising edge must be slow enough for the switch to follow. The clock generator keeps the edges soft for the first microseconds after EN for this reason.
+XMsel1a well1 VPUMP top1 well1 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=30 as=30 pd=123 ps=123 nf=4  $ holds well1 on top1 while VPUMP is low, follows a soft start-up edge within 0.3 V
 XMsel1b well1 top1 VPUMP well1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ holds well1 on VPUMP while top1 precharges, 50 ns to settle
-XMsel2a well2 g2 top2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=45 as=45 pd=189 ps=189 nf=16  $ holds well2 on top2 while VPUMP is low, wide for the start-up edge
+XMsel2a well2 VPUMP top2 well2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=30 as=30 pd=123 ps=123 nf=4  $ holds well2 on top2 while VPUMP is low, follows a soft start-up edge within 0.3 V
 XMsel2b well2 top2 VPUMP well2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ holds well2 on VPUMP while top2 precharges, 50 ns to settle
 
-
-* selector gate boost
-XCg1 g1 BP2 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCg2 g2 BP1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XMr1 g1 g2 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XMr2 g2 g1 VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-Cw_g1 g1 GND 10f
-Cw_g2 g2 GND 10f
-
 * well precharge
-XMwp1 VDD VDD well1 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
-XMwp2 VDD VDD well2 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
+* A PMOS switch cannot lift a well that is still below its threshold, so these followers raise both wells to about 1 V with the supply, ahead of the plates that charge through the precharge junctions. They are off once a well is above VDD.
+XMwp1 VDD VDD well1 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81  $ charges well1 in a few ns from a discharged start
+XMwp2 VDD VDD well2 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81  $ charges well2 in a few ns from a discharged start
 
 * isolation junctions
 * The deep n-well is tied to VDD like the p-well above it, so this junction never sees bias and cannot charge the reservoir at power-up.

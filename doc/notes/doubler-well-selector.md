@@ -10,6 +10,6 @@ The opposite plate falls during the same edge, so the switch only turns on halfw
 
 The plate-side switch is now gated from VPUMP and widened to 40 um. It is already on while VPUMP is low, which lowered the forward bias to 0.90 V at typical and 0.71 V at slow.
 
-## Open
+## Start-up edges
 
-This is still above the 0.3 V target. The worst edge comes midway through the start-up, when VPUMP is close to the precharged plate and both switches are off as the edge begins. Drivers ten times weaker (a 1.5 ns edge) only reach 0.5 V and double the reverse conduction of the precharge pair, so slower edges on their own do not close it. You should expect this row to need a change in the start-up sequence, for example a weak drive segment for the first microseconds after EN, rather than a larger selector.
+The remaining forward bias came from the edges themselves. While VPUMP is between about 1 V and 2.5 V, each well rests a threshold above VPUMP during its plate's low phase, and the plate then passes it in 0.2 ns. No selector width closed this, and neither did boosting the selector gates (see the note on the boosted selector gates). The clock generator now drives the plates through about 1.8 kohm for the first microseconds after EN, and the plate-side selector is 80 um wide so that it follows the softer edge. The worst figure is now 0.28 V at the fast corner. The note on the soft start describes the hand-over to full drive.
