@@ -7,7 +7,7 @@ VPY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full review clean
+.PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full check-ea review clean
 
 all: netlist
 
@@ -51,6 +51,10 @@ size-ea: venv
 size-ea-full: venv
 	$(VPY) -m sizing.cbd sizing.ea_problem --mode full --passes 4 --evals 100 --seed 1 --workers 6 \
 		--log runs/size-ea-full.log
+
+# The committed sizes at every corner of the search, with no optimiser pass
+check-ea: venv
+	$(VPY) -m sizing.cbd sizing.ea_check --passes 0 --seed 1 --workers 8 --log runs/check-ea.log
 
 # Benches behind the design review's findings at the three corners, logged in runs/
 review: netlist

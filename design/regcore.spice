@@ -17,15 +17,18 @@ XMBDT ib_s3 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 p
 XMSDT okr EN ib_s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch
 
 * VPUMP detector, conducts once VPUMP exceeds VDD by a PMOS threshold
-XMDET okr VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=40 as=40 pd=161 ps=161 $ wide and short, so 1 uA flows in weak inversion and the trip sits 0.6 V to 1.0 V above VDD
+XMDET okr VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ trips near VDD + |Vtp|, above the pump's soft-start plateau, so the core starts after the pump has full drive
 XMOKP nok_v okr VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ thick oxide, since okr swings to VPUMP
 XMOKN nok_v okr GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ thick oxide, since okr swings to VPUMP
 
-* internal enable, EN and VPUMP good
-XMNR1 nr_m enb_v VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-up, series pair
-XMNR2 en_v nok_v nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR pull-up, series pair
-XMNR3 en_v enb_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR pull-down
-XMNR4 en_v nok_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ NOR pull-down
+* internal enable, latched once EN is high and VPUMP is good
+* en_v = not(enb_v or (nok_v and dis_v)), so a dip of VPUMP under load never restarts the soft start
+XMNR1 nr_m enb_v VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMNR2 en_v nok_v nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
+XMNR5 en_v dis_v nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, holds en_v once set
+XMNR3 en_v enb_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ EN low clears the latch
+XMNR4 en_v nok_v nr_n GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down, twice the unit width
+XMNR6 nr_n dis_v GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down, twice the unit width
 XMI2P dis_v en_v VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the shifter and the soft-start switch
 XMI2N dis_v en_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the shifter and the soft-start switch
 
@@ -42,10 +45,10 @@ XMLE3 dis_e en_e VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0
 XMLE4 en_e dis_e VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ weak cross-coupled load
 XMOFF GATE en_e VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ holds the pass device fully off while EN is low, when the replica carries no current
 
-* pass-gate pull-up to a replica of the pass device at 10 uA
+* pass-gate pull-up to a replica of the pass device at 1 uA
 XMBPB ib_s4 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 pd=2.6 ps=2.6 $ 1 uA through the replica
 XMSPB pre EN ib_s4 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch; with EN low the replica carries nothing and the gate rises to VPUMP
-XMREP pre pre VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ a tenth of the pass device, so the parked pass device carries about 10 uA
+XMREP pre pre VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=10 as=12 pd=28 ps=40 $ the pass device's own size, so the parked pass device carries about the replica's 1 uA plus any imbalance of the amplifier's output stage
 XMPU GATE en_h pre VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ parks the gate at the replica's voltage, so start-up slews only the last few hundred mV
 
 * soft start on the reference
