@@ -56,14 +56,15 @@ size-ea-full: venv
 check-ea: venv
 	$(VPY) -m sizing.cbd sizing.ea_check --passes 0 --seed 1 --workers 8 --log runs/check-ea.log
 
-# Benches behind the design review's findings at the three corners, logged in runs/
-review: netlist
-	@set -o pipefail; for corner in typical slow fast; do \
-		for bench in doubler pump reenable loop; do \
-			echo "signoff sim signoff/jars.toml $$bench --corner $$corner --samples 0"; \
-			signoff sim signoff/jars.toml $$bench --corner $$corner --samples 0 || exit 1; \
-		done; \
-	done 2>&1 | tee runs/review.log
+# Benches behind the design review's findings at the three corners, logged in runs/ (make -j3 review)
+REVIEW_CORNERS := typical slow fast
+review: $(addprefix review-,$(REVIEW_CORNERS))
+
+review-%: netlist
+	@set -o pipefail; for bench in doubler pump reenable loop; do \
+		echo "signoff sim signoff/jars.toml $$bench --corner $* --samples 0"; \
+		signoff sim signoff/jars.toml $$bench --corner $* --samples 0 --out build/signoff/review-$*-$$bench || exit 1; \
+	done 2>&1 | tee runs/review-$*.log
 
 clean:
 	rm -rf build

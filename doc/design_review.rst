@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B5 were found while the circuit was built.
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B6 were found while the circuit was built.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - R3
      - With the pass device fully on at start-up, the output overshoots by 9% at the slow corner and reaches 3.7 V at the fast corner with no load.
      - major
-     - A soft start on the amplifier's reference (an RC of res_high_po and 20 pF released with the regulator), the pass device held off until VPUMP is up, and the pass gate parked at a replica's voltage so that the loop never slews from saturation.
+     - A soft start on the amplifier's reference (an RC of res_high_po and 20 pF released with the regulator), the pass device held off until EN is high and VPUMP is up, with that enable latched until EN falls, and the pass gate parked at a replica's voltage so that the loop never slews from saturation.
      - Own row ``startup_peak`` (pump bench, 0 and 100 uA, every corner), the locked ``startup`` and ``settle`` rows, and the search's start-up and overshoot requirements.
    * - R4
      - Above the Miller zero the pass gate does not follow VPUMP, so the ripple rejection at 10 MHz to 20 MHz is only 21 dB to 27 dB.
@@ -63,10 +63,10 @@ The plan was reviewed before any design work, and a second reading of the plan f
      - The comparator's bias is no longer switched by EN, and its output node is cleared while EN is low (doc/notes/pgcomp-reenable-pulse.md).
      - Own row ``reenable_pg``.
    * - B2
-     - The VPUMP detector tripped at VDD + 1.25 V when cold, leaving about 0.2 V to the lowest VPUMP at the slow corner.
+     - The core's enable followed the VPUMP detector both ways, so a VPUMP below its trip (VDD + 1.2 V when cold) switched the regulator off, and with a lower trip the core started on the pump's soft-start plateau, restarted its soft start when VPUMP sagged, and overshot by 2.3% at the fast corner with no load.
      - major
-     - The detector runs in weak inversion and trips at VDD + 0.56 V to VDD + 1.03 V over the 17 corners of the search (doc/notes/regcore-vpump-detector.md).
-     - The search's DC error requirement at the lowest VPUMP of the budget.
+     - The core's enable is a latch that sets once EN is high and VPUMP passes the trip and clears only when EN falls. The trip sits at VDD + 0.87 V to 1.27 V over the 17 corners, above the pump's plateau (doc/notes/regcore-vpump-detector.md, runs/vpump-detector-trip.md).
+     - The search's DC error requirement at the lowest VPUMP of the budget, and own row ``startup_peak``.
    * - B3
      - The amplifier's and the core's bias diodes sat on inner nets, so the amplifier ran on leakage.
      - major
@@ -78,6 +78,11 @@ The plan was reviewed before any design work, and a second reading of the plan f
      - The first stage parks at its operating point and the pass gate at a replica's voltage while disabled (doc/notes/regcore-startup.md).
      - Own row ``startup_peak`` and the locked ``startup`` rows.
    * - B5
+     - With the replica a tenth of the pass device, the parked pass device carried up to 90 uA before the core was enabled, because the amplifier's output-stage imbalance flows into the replica, and VREG rose to 0.66 V ahead of the soft start.
+     - minor
+     - The replica is the pass device's own size (doc/notes/regcore-startup.md).
+     - Own row ``startup_peak`` and the pump bench.
+   * - B6
      - While EN is low the clock stops with both plates low, so both transfer PMOS conduct from VPUMP back into the flying capacitors and VPUMP bleeds to about VDD plus a threshold.
      - minor
      - None. Nothing is delivered while disabled, and re-enable starts from the lower VPUMP, which the re-enable bench covers.

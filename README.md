@@ -29,6 +29,8 @@ You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Python 3 and the sign-o
 | `make test` | The tests that CI runs: pytest, then `signoff run` on every configuration in `signoff/` |
 | `make size-ea` | The corner-based search of the error amplifier over 17 corners, logged in `runs/size-ea.log` |
 | `make size-ea-full` | The same search with every corner simulated for every candidate, for the count comparison |
+| `make check-ea` | The committed sizes at all 17 corners of the search, logged in `runs/check-ea.log` |
+| `make -j3 review` | The benches behind the design review's findings at the three sign-off corners, logged in `runs/review-*.log` |
 
 CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and runs `make test`.
 
@@ -52,7 +54,17 @@ The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep
 
 The regulator core holds the pass device off until EN is high and VPUMP is about 0.6 V to 1 V above VDD. While it waits, the pass gate is parked at the voltage of a replica that carries a tenth of 10 uA, and the amplifier's first stage is parked at its operating point. The amplifier's reference then rises through an RC soft start. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
 
-The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. SEARCH_SUMMARY
+The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
+
+The requirements are design targets with margin over the specification: phase margin of at least 55 deg and gain margin of at least 10 dB at 0 and 100 uA, DC loop gain of at least 60 dB, output error within 1% at both loads and both ends of VPUMP, rejection of VPUMP of at least 30 dB at 10 MHz and 20 MHz, start-up within 8 us with under 1% overshoot, positive saturation margins, at most 30 uA in the amplifier, and the area of what it sizes at the nominal corner. The search is bounded by counts (100 optimiser evaluations a pass, 4 passes, seed 1) and keeps one ngspice process per corner for the whole run.
+
+| Run | Log | Candidates | Corner simulations | Result |
+|---|---|---|---|---|
+| Corner-based search | `runs/size-ea.log` | 40 | 267 | every requirement met at all 17 corners after 3 full evaluations |
+| Same optimiser, start and seed, every corner for every candidate | `runs/size-ea-full.log` | 41 | 697 | every requirement met at all 17 corners after 2 full evaluations |
+| Committed sizes, no optimiser pass | `runs/check-ea.log` | 0 | 17 | every requirement met at all 17 corners |
+
+The corner-based search needed 2.6 times fewer corner simulations than the full-corner search. Both searches ran on an earlier version of the regulator core's enable logic (no enable latch, a smaller replica of the pass device and a wider VPUMP detector). The committed sizes, rounded from the corner-based search, were checked again at all 17 corners on the committed core, which is the third run.
 
 ## Repository
 
