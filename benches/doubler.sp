@@ -24,7 +24,7 @@ Rload vpump 0 {rload}
 .control
 
 * start, settle and re-enable at zero load
-* The clock generator drives the plates softly for about 4 us after EN, so each run lasts until full drive is back after the re-enable.
+* The clock generator drives the plates softly for about 5 us after EN, so each run lasts until full drive is back after the re-enable.
 alterparam enable_low = 1
 alterparam rload = 1e12
 reset

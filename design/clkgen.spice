@@ -118,8 +118,9 @@ XMheadmed supply_strong medium_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2
 XMfootmed ground_strong medium GND GND sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 400 ohm in series with the pull-downs
 
 * second delay
-XRdelay2 delay_done delay2 GND sky130_fd_pr__res_high_po w=0.69 l=424  $ about 200 kohm
-XCdelay2 delay2 GND sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, a few hundred ns of medium drive for VPUMP to settle
+* After a re-enable the regulator recharges its output from the pump, which holds VPUMP near 2 V through the soft phase at the slow corner. The medium drive therefore lasts about 2 us, so VPUMP is back within a few hundred millivolts of its final value before full drive.
+XRdelay2 delay_done delay2 GND sky130_fd_pr__res_high_po w=0.69 l=1696  $ about 800 kohm
+XCdelay2 delay2 GND sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, about 2 us of medium drive at the slow corner
 XMreset2 delay2 enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 5 pF in a few ns
 XMdel3p delay2_b delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp
 XMdel3n delay2_b delay2 GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, to limit the crowbar current on the slow ramp

@@ -17,7 +17,40 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/jars.toml` on 2026-12-25 (the run recorded in runs/signoff-2026-12-25.md), copied from its spec table. Every measured figure is from the schematic: no layout is drawn or extracted yet, so the rows the specification sets on the extracted core are judged here on the schematic. The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Range | From |
+|---|---|---|---|---|---|---|
+| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | schematic |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8 to 2.8001 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0 | 2.8 to 2.8001 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7786 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7786 to 2.8192 | schematic |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.759 | mV | slow iload=0.0001 | 0.045 to 0.759 | schematic |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.857 | schematic |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.5107 | us | slow iload=0.0001 | 8.5107 to 8.5107 | schematic |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.5107 | us | slow iload=0.0001 | 6.7941 to 8.5107 | schematic |
+| No-load supply current from VDD, typical; transistors | at most 300 | 203.19 | uA | typical iload=0.0 | 203.19 to 203.19 | schematic |
+| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | not measured |
+| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | not measured |
+| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not measured |
+| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
+| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
+| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | not measured |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.759 | mV | slow iload=0.0001 | 0.045 to 0.759 | schematic |
+| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 89.801 | uV | fast iload=0.0001 | 78.561 to 89.801 | schematic |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8005 | V | slow iload=0.0001 | 2.8001 to 2.8005 | schematic |
+| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 34.448 | dB | slow iload=0.0001 | 34.448 to 41.94 | schematic |
+| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 51.551 | dB | slow iload=0.0001 | 51.551 to 56.083 | schematic |
+| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2388 | V | slow | 3.2388 to 3.6278 | schematic |
+| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.162 | ns | slow | 0.138 to 0.162 | schematic |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.25904 | V | fast iload=0.0 | 0.23382 to 0.25904 | schematic |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.28302 | V | typical iload=0.0 | 0.25302 to 0.28302 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.064587 | V | fast iload=0.0001 | 0.04573 to 0.064587 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.085539 | V | slow iload=0.0 | 0.06146 to 0.085539 | schematic |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2825 | V | slow iload=0.0 | 1.2825 to 1.7196 | schematic |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017432 | V | fast iload=0.0 | 0.0057674 to 0.017432 | schematic |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.3396 | us | fast iload=0.0 | 3.3396 to 3.7088 | schematic |
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # Doubler plate forward bias at start-up
 
-These runs bring the largest forward bias of a top plate over its own transfer-PMOS well (plate_fwd_v) under the 0.3 V target of the design review's finding R5, without losing the doubler's load line. The doubler testbench figures come from `signoff sim signoff/helper_a.toml doubler --corner CORNER`. Runs marked "hand-run" used a plain ngspice deck with the same sources and a discharged start, EN at 0.5 us and a 2 us EN-low pulse, and print the same forward bias. In the hand-run decks "series R" is an ideal resistor between each clock-generator output and its bottom plate, used only to find how slow the edges must be.
+These runs bring the largest forward bias of a top plate over its own transfer-PMOS well (plate_fwd_v) under the 0.3 V target of the design review's finding R5, without losing the doubler's load line. The doubler testbench figures come from `signoff sim` of the doubler testbench from a scratch configuration that listed it alone (not kept). Runs marked "hand-run" used a plain ngspice deck with the same sources and a discharged start, EN at 0.5 us and a 2 us EN-low pulse, and print the same forward bias. In the hand-run decks "series R" is an ideal resistor between each clock-generator output and its bottom plate, used only to find how slow the edges must be.
 
 ## Attempts
 
@@ -52,3 +52,20 @@ A hand-run deck of the starting design at typical averaged i(vsupply) over 4 us 
 Between two such runs no node differs by more than 0.1 mV, the edges carry the same charge, and the difference is a current of 15 uA to 60 uA that stays flat through each half period while the plates are idle. No transistor conducts that current at those times. The spread is therefore numerical, and it is not reverse conduction set by skew, which would sit on the edges.
 
 The whole-circuit pump testbench at zero load and typical moves much less. A hand-run copy of it read 167.7 uA for the starting design and 169.7 uA for attempt 6, and attempt 6 read 156.8 uA with a 0.25 ns maximum step and 171.0 uA with gear integration. Its iq_ua is therefore good to about 15 uA, well inside the 300 uA limit.
+
+## Re-enable at the slow corner
+
+The whole-circuit re-enable testbench missed the target at slow, 0.421 V at 20.40 us, on the first edges of full drive after the EN-low pulse. A hand-run copy of the testbench that also saved the delay nodes showed VPUMP falling from 2.70 V to 2.04 V through the soft phase, because the regulator recharges its output at about 1 V/us, and only reaching 2.50 V by the end of the 0.5 us medium step. The runs below use `signoff sim signoff/jars.toml reenable --corner CORNER --at iload=0 --samples 0`, `signoff sim signoff/jars.toml pump --corner CORNER --samples 0` and `signoff sim` of the doubler testbench from a scratch configuration that listed it alone (not kept).
+
+| # | Change | Run | plate_fwd_v (V) | Other figures |
+|---|--------|-----|-----------------|---------------|
+| 6 | As committed | reenable, slow | 0.421 | drain_fwd_v 0.086 V, vreg_reenable_v 0.006 V, pg_reenable_us 3.70, vreg_peak_v 3.140 V |
+| 6 | As committed | hand-run reenable, slow / typical / fast | 0.427 / 0.286 / 0.267 | VPUMP at the soft-to-medium and medium-to-full hand-overs 2.04 V and 2.50 V at slow, 2.28 V and 3.14 V at typical |
+| 7 | Second delay resistor from about 200 kohm to about 800 kohm (l 424 um to 1696 um), so medium drive lasts about 2 us | hand-run reenable, slow | 0.258 | VPUMP at the medium-to-full hand-over 3.32 V at slow |
+| 7 | As above | reenable, slow / typical / fast | 0.253 / 0.283 / 0.259 | drain_fwd_v 0.086 / 0.061 / 0.072 V, vreg_reenable_v 0.006 / 0.010 / 0.017 V, pg_reenable_us 3.71 / 3.42 / 3.34, vreg_peak_v 2.983 / 3.119 / 3.142 V |
+| 7 | As above | pump, slow, 0 / 100 uA | 0.234 / 0.234 | drain_fwd_v 0.058 / 0.046 V, vreg_peak_v 2.8002 / 2.8005 V, settle_us 8.27 / 8.51, vout 2.8000 / 2.8000 V |
+| 7 | As above | pump, typical, 0 / 100 uA | 0.252 / 0.252 | drain_fwd_v 0.061 / 0.060 V, vreg_peak_v 2.8002 / 2.8001 V, settle_us 7.96 / 8.28, vout 2.8001 / 2.8001 V |
+| 7 | As above | pump, fast, 0 / 100 uA | 0.259 / 0.259 | drain_fwd_v 0.053 / 0.065 V, vreg_peak_v 2.8003 / 2.8001 V, settle_us 6.35 / 6.79, vout 2.8000 / 2.8000 V |
+| 7 | As above | doubler, slow / typical | 0.236 / 0.252 | vpump_145ua 3.2388 / 3.4357 V, skew_ns 0.162 / 0.138, rout_ohm 984 / 877 |
+
+Attempt 7 is the design kept. At fast the re-enable figure is set by the first start, 0.4 us after EN. At slow and typical it is now set by the soft-to-medium hand-over after the re-enable, at 19.85 us and 19.90 us.
