@@ -26,6 +26,9 @@ tran 0.5n 32u 0 0.5n
 
 * output left when EN rises again, and the second start
 meas tran vreg_reenable_v find v(vreg) at=17u
+meas tran vpump_reenable_v find v(xjars.vpump) at=17u
+let reverse = v(vreg)-v(xjars.vpump)
+meas tran pass_drain_fwd_v max reverse from=15u to=17.5u
 meas tran vout avg v(vreg) from=30u to=32u
 let band = abs(v(vreg)-vout)-0.02*vout
 meas tran t_exit when band=0 cross=last

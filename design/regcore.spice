@@ -7,6 +7,7 @@
 XMI1P enb_v EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two small gates
 XMI1N enb_v EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives two small gates
 XMDIS VREG enb_v GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ about 1.5 kohm at the slow corner, empties 200 pF within 2 us of EN falling; runs from VDD so it works without VPUMP
+XMDISP VPUMP enb_v GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ half of XMDIS for half the capacitance, so VPUMP falls no faster than VREG and stays above it; empties the 100 pF reservoir so that every start after EN-low is a start from cold
 
 * bias from IBIAS, switched by EN
 XMBD IBIAS IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ 10 uA diode, long L for mirror accuracy
@@ -15,6 +16,7 @@ XMSEA ib_ea EN ib_s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 p
 XMBPG IBPG IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4.2 ps=4.2 $ 2 uA to the power-good comparator, not switched, so its decision is still valid when EN rises again
 XMBDT ib_s3 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 pd=2.6 ps=2.6 $ 1 uA sink for the VPUMP detector
 XMSDT okr EN ib_s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch
+XMRDT okr enb_v GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears the detector while EN is low, so that every enable waits for VPUMP as a start from cold does; thick oxide, since okr swings to VPUMP
 
 * VPUMP detector, conducts once VPUMP exceeds VDD by a PMOS threshold
 XMDET okr VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ trips near VDD + |Vtp|, above the pump's soft-start plateau, so the core starts after the pump has full drive

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B6 were found while the circuit was built.
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B8 were found while the circuit was built.
 
 .. list-table::
    :header-rows: 1
@@ -60,30 +60,40 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - B1
      - At re-enable PG pulsed high for 190 ns with VREG at 14 mV, because the comparator's bias was switched off with EN and kept a stale decision.
      - major
-     - The comparator's bias is no longer switched by EN, and its output node is cleared while EN is low (doc/notes/pgcomp-reenable-pulse.md).
+     - The comparator's bias is no longer switched by EN, and its output node is cleared while EN is low (the note "Power-good pulse at re-enable").
      - Own row ``reenable_pg``.
    * - B2
      - The core's enable followed the VPUMP detector both ways, so a VPUMP below its trip (VDD + 1.2 V when cold) switched the regulator off, and with a lower trip the core started on the pump's soft-start plateau, restarted its soft start when VPUMP sagged, and overshot by 2.3% at the fast corner with no load.
      - major
-     - The core's enable is a latch that sets once EN is high and VPUMP passes the trip and clears only when EN falls. The trip sits at VDD + 0.87 V to 1.27 V over the 17 corners, above the pump's plateau (doc/notes/regcore-vpump-detector.md, runs/vpump-detector-trip.md).
+     - The core's enable is a latch that sets once EN is high and VPUMP passes the trip and clears only when EN falls. The trip sits at VDD + 0.87 V to 1.27 V over the 17 corners, above the pump's plateau (the note "VPUMP detector and the core's enable", the run record "VPUMP detector trip over the 17 search corners").
      - The search's DC error requirement at the lowest VPUMP of the budget, and own row ``startup_peak``.
    * - B3
      - The amplifier's and the core's bias diodes sat on inner nets, so the amplifier ran on leakage.
      - major
-     - Both diodes sit on their ports (doc/notes/regcore-bias-pins.md).
+     - Both diodes sit on their ports (the note "Bias pins left unconnected in the regulator core").
      - Loop bench and the search's supply-current requirement.
    * - B4
      - The output did not move until 4 us after EN and then overshot by up to 15%.
      - major
-     - The first stage parks at its operating point and the pass gate at a replica's voltage while disabled (doc/notes/regcore-startup.md).
+     - The first stage parks at its operating point and the pass gate at a replica's voltage while disabled (the note "Slow start and overshoot of the regulator core").
      - Own row ``startup_peak`` and the locked ``startup`` rows.
    * - B5
      - With the replica a tenth of the pass device, the parked pass device carried up to 90 uA before the core was enabled, because the amplifier's output-stage imbalance flows into the replica, and VREG rose to 0.66 V ahead of the soft start.
      - minor
-     - The replica is the pass device's own size (doc/notes/regcore-startup.md).
-     - Own row ``startup_peak`` and the pump bench.
+     - The replica is the pass device's own size. That did not remove the leak: VREG still reaches 0.60 V to 0.76 V before the core's enable sets, because the Miller capacitor couples the rising pass gate into the parked output stage. Clamping the first-stage output to ground instead removes it but raises a top plate's forward bias to 0.31 V at fast. Still open, listed on the pending list (the note "Slow start and overshoot of the regulator core").
+     - Own row ``startup_peak`` and the pump bench; hand-run copies of the re-enable bench for the figures.
    * - B6
      - While EN is low the clock stops with both plates low, so both transfer PMOS conduct from VPUMP back into the flying capacitors and VPUMP bleeds to about VDD plus a threshold.
      - minor
-     - None. Nothing is delivered while disabled, and re-enable starts from the lower VPUMP, which the re-enable bench covers.
+     - None needed now: VPUMP is emptied while EN is low (row B7), so the bleed no longer sets the state at a re-enable.
      - Re-enable bench.
+   * - B7
+     - After a 2 us EN-low pulse VPUMP stayed above the detector's trip and the detector kept its decision, so the core started during the pump's soft drive, ran in dropout with its gate pulled low, and VREG overshot to 3.14 V when the pump reached full drive.
+     - major
+     - NMOS driven from VDD empty VPUMP and clear the detector while EN is low, so every enable waits for VPUMP as after power-up. The peak after a re-enable is now 2.8002 V at most (the note "Overshoot after a re-enable").
+     - Own rows ``reenable_peak``, ``reenable_vpump`` and ``reenable_pass_drain`` (re-enable bench, every corner).
+   * - B8
+     - Emptying VPUMP pulls amplifier nodes under ground by up to 0.73 V for up to 1.4 us of each EN-low pulse, forward-biasing small NMOS drains to the substrate (about 20 pC, an estimate).
+     - minor
+     - Not fixed: a clamp from VDD needs a VDD-level input on the amplifier. Listed on the pending list.
+     - Hand-run copies of the re-enable bench saving every node (the note "Overshoot after a re-enable").

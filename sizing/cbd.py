@@ -493,7 +493,7 @@ def run(problem, mode="incremental", passes=3, evals_per_pass=100, seed=1, worke
     if unknown:
         raise ValueError(f"unknown corners: {', '.join(unknown)}")
     title = getattr(problem, "__name__", "problem").rsplit(".", 1)[-1]
-    folder = Path(folder or Path("runs") / f"cbd-{title}-{mode}")
+    folder = Path(folder or Path("build") / f"cbd-{title}-{mode}")
     logger = log if isinstance(log, Logger) else Logger(log, echo=echo)
 
     # Take a caller's pool as it is and leave it open
@@ -605,7 +605,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None, help="corners simulated at once (default: cores)")
     parser.add_argument("--log", default=None, help="file that receives a copy of the log")
     parser.add_argument("--corners", default=None, help="comma-separated corner names (default: all 17)")
-    parser.add_argument("--folder", default=None, help="run folder (default: runs/cbd-PROBLEM-MODE)")
+    parser.add_argument("--folder", default=None, help="run folder (default: build/cbd-PROBLEM-MODE)")
     parser.add_argument("--method", choices=METHODS, default="nelder-mead")
     arguments = parser.parse_args(argv)
 

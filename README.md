@@ -17,19 +17,19 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 ## Results
 
-Figures from `signoff run signoff/jars.toml` on 2026-12-25 (the run recorded in runs/signoff-2026-12-25.md), copied from its spec table. Every measured figure is from the schematic: no layout is drawn or extracted yet, so the rows the specification sets on the extracted core are judged here on the schematic. The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list.
+Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec table of that run, which the run record "Sign-off run, 2026-12-25" keeps. Every measured figure is from the schematic: no layout is drawn or extracted yet, so the rows that the specification sets on the extracted core are judged here on the schematic. The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Range | From |
 |---|---|---|---|---|---|---|
 | Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | schematic |
-| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8 to 2.8001 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0 | 2.8 to 2.8001 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7786 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7786 to 2.8192 | schematic |
-| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.759 | mV | slow iload=0.0001 | 0.045 to 0.759 | schematic |
-| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.857 | schematic |
-| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.5107 | us | slow iload=0.0001 | 8.5107 to 8.5107 | schematic |
-| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.5107 | us | slow iload=0.0001 | 6.7941 to 8.5107 | schematic |
-| No-load supply current from VDD, typical; transistors | at most 300 | 203.19 | uA | typical iload=0.0 | 203.19 to 203.19 | schematic |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.8185 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7839 to 2.8185 | schematic |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | schematic |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.856 | schematic |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 8.7195 to 8.7195 | schematic |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 7.4003 to 8.7195 | schematic |
+| No-load supply current from VDD, typical; transistors | at most 300 | 203.02 | uA | typical iload=0.0 | 203.02 to 203.02 | schematic |
 | Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | not measured |
 | Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | not measured |
 | Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | not measured |
@@ -37,20 +37,23 @@ Figures from `signoff run signoff/jars.toml` on 2026-12-25 (the run recorded in 
 | Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
 | Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
 | Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | not measured |
-| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.759 | mV | slow iload=0.0001 | 0.045 to 0.759 | schematic |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | schematic |
 | Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 89.801 | uV | fast iload=0.0001 | 78.561 to 89.801 | schematic |
-| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8005 | V | slow iload=0.0001 | 2.8001 to 2.8005 | schematic |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8006 | V | slow iload=0.0001 | 2.8001 to 2.8006 | schematic |
 | Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 34.448 | dB | slow iload=0.0001 | 34.448 to 41.94 | schematic |
 | Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 51.551 | dB | slow iload=0.0001 | 51.551 to 56.083 | schematic |
 | VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2388 | V | slow | 3.2388 to 3.6278 | schematic |
 | Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.162 | ns | slow | 0.138 to 0.162 | schematic |
-| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.25904 | V | fast iload=0.0 | 0.23382 to 0.25904 | schematic |
-| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.28302 | V | typical iload=0.0 | 0.25302 to 0.28302 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.064587 | V | fast iload=0.0001 | 0.04573 to 0.064587 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.085539 | V | slow iload=0.0 | 0.06146 to 0.085539 | schematic |
-| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2825 | V | slow iload=0.0 | 1.2825 to 1.7196 | schematic |
-| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017432 | V | fast iload=0.0 | 0.0057674 to 0.017432 | schematic |
-| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.3396 | us | fast iload=0.0 | 3.3396 to 3.7088 | schematic |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26344 | V | fast iload=0.0 | 0.23034 to 0.26344 | schematic |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27944 | V | typical iload=0.0 | 0.23296 to 0.27944 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.069678 | V | typical iload=0.0001 | 0.044919 to 0.069678 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.083242 | V | slow iload=0.0 | 0.069703 to 0.083242 | schematic |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2799 | V | slow iload=0.0 | 1.2799 to 1.7133 | schematic |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017412 | V | fast iload=0.0 | 0.0057446 to 0.017412 | schematic |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.5788 | us | fast iload=0.0 | 3.5788 to 6.3761 | schematic |
+| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.062771 | V | fast iload=0.0 | 0.024293 to 0.062771 | schematic |
+| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.8002 | V | fast iload=0.0 | 2.8 to 2.8002 | schematic |
+| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.018545 | V | slow iload=0.0 | -0.045331 to -0.018545 | schematic |
 
 ## Commands
 
@@ -73,19 +76,19 @@ CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and
 |---|---|---|---|
 | VDD, GND | supply | 1.71 V to 1.89 V | input supply and the one ground |
 | CLK | input | VDD | 10 MHz pump clock |
-| EN | input | VDD | enable, active high; low stops the pump, powers the regulator down and discharges VREG |
+| EN | input | VDD | enable, active high; low stops the pump, powers the regulator down and discharges VREG and VPUMP |
 | VREF | input | 1.2 V | reference from the die |
 | IBIAS | input | 10 uA into the pin | bias current, sunk by an NMOS diode |
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of the user's decoupling |
 | PG | output | VDD | power-good, high above 92% of 2.8 V |
 
-EN must stay low for at least 2 us between enables, so that VREG discharges and power-good restarts from a cold output. The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
+EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
 
 ## Design
 
-The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS.
+The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for about 3 us, then through about 500 ohm for about 2 us, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up.
 
-The regulator core holds the pass device off until EN is high and VPUMP is about 0.6 V to 1 V above VDD. While it waits, the pass gate is parked at the voltage of a replica that carries a tenth of 10 uA, and the amplifier's first stage is parked at its operating point. The amplifier's reference then rises through an RC soft start. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
+The regulator core's enable is a latch that sets once EN is high and VPUMP has passed a detector's trip, VDD + 0.87 V to 1.27 V over the 17 corners of the search on the schematic (the run record "VPUMP detector trip over the 17 search corners"), and clears when EN falls. While it waits, the pass gate is parked at the voltage of a replica of the pass device that carries 1 uA, and the amplifier's first stage is parked at its operating point; the parked pass device still conducts while VPUMP ramps after power-up, so VREG reaches 0.60 V to 0.76 V before the core starts at the three sign-off corners (hand-run copies of the re-enable testbench on the schematic, in the note "Slow start and overshoot of the regulator core"; an open item on the pending list). The amplifier's reference then rises through an RC soft start. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
 
 The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
 

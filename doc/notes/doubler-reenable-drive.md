@@ -24,3 +24,7 @@ The second delay's resistor went from about 200 kohm to about 800 kohm, so the m
 | plate_fwd_v (V), after | 0.253 | 0.283 | 0.259 |
 
 The figures before the change at typical and fast come from a hand-run copy of the testbench. At fast the figure is set by the first start, 0.4 us after EN. At slow and typical the worst remaining bias is at the soft-to-medium hand-over after the re-enable, where VPUMP is still held low by the regulator's recharge current. It leaves only 17 mV of margin at typical, so check this hand-over first if the regulator draws more during its restart.
+
+## Later change
+
+The regulator core now empties VPUMP while EN is low (the note "Overshoot after a re-enable"), so after a re-enable VPUMP starts near ground, as after power-up, and the regulator no longer loads the pump during its soft drive. The longer medium step stays; in the sign-off run of 2026-12-25 (schematic) plate_fwd_v after a re-enable is 0.233 V at slow, 0.279 V at typical and 0.265 V at fast.

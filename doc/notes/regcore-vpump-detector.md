@@ -12,4 +12,4 @@ With the lower trip the whole circuit overshot by 2.3% at the fast corner with n
 
 ## Fix
 
-The core's enable is now a latch: it sets once EN is high and VPUMP passes the trip, and it clears only when EN falls, so a dip of VPUMP never restarts the soft start. With the latch the trip can sit high, so the detector is back to 4 um by 1 um and trips at VDD + 0.87 V to 1.27 V over the 17 corners (runs/vpump-detector-trip.md), above the pump's soft-start plateau and below its unloaded output. The search's line sweep was also made relative to the supply, from 2 VDD - 0.29 V to 2 VDD, because a VPUMP of 3.13 V with VDD at 1.89 V does not occur. The pump bench then peaked at 2.8005 V at most over the three sign-off corners and both loads.
+The core's enable is now a latch: it sets once EN is high and VPUMP passes the trip, and it clears only when EN falls, so a dip of VPUMP never restarts the soft start. With the latch the trip can sit high, so the detector is back to 4 um by 1 um and trips at VDD + 0.87 V to 1.27 V over the 17 corners (the run record "VPUMP detector trip over the 17 search corners"), above the pump's soft-start plateau and below its unloaded output. The search's line sweep was also made relative to the supply, from 2 VDD - 0.29 V to 2 VDD, because a VPUMP of 3.13 V with VDD at 1.89 V does not occur. The pump bench then peaked at 2.8005 V at most over the three sign-off corners and both loads.
