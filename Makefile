@@ -41,6 +41,8 @@ signoff: netlist
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 # Corner-based sizing of the error amplifier, logged in runs/
 size-ea: venv
