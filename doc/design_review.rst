@@ -35,7 +35,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - R5
      - At start-up and re-enable a top plate rises above its transfer PMOS well, or falls below ground, and injects charge into the substrate.
      - major
-     - Each transfer PMOS well follows the higher of VPUMP and its own top plate through a bulk selector, and the precharge pair sits in an isolated p-well. The selector lags the fastest plate edges, so the clock generator drives the plates in soft, medium and full steps after every rising EN; the medium step lasts about 2 us so that VPUMP recovers after a re-enable before full drive. Worst forward bias 0.259 V from a discharged start and 0.283 V after a 2 us EN-low pulse, on the schematic (signoff run of the project's configuration, 2026-12-25).
+     - Each transfer PMOS well follows the higher of VPUMP and its own top plate through a bulk selector, and the precharge pair sits in an isolated p-well. The selector lags the fastest plate edges, so the clock generator drives the plates in soft, medium and full steps after every rising EN; the medium step lasts about 2 us so that VPUMP recovers after a re-enable before full drive. Worst forward bias 0.263 V from a discharged start and 0.279 V after a 2 us EN-low pulse, on the schematic (signoff run of the project's configuration, 2026-12-25).
      - Own rows ``plate_bias_start``, ``plate_bias_reenable`` and ``plate_negative`` (pump bench from a discharged start, re-enable bench with a 2 us EN-low pulse).
    * - R6
      - Wiring a common-centroid input pair straight keeps every unit's nets, so a planted layout fault of that kind passes LVS.
