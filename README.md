@@ -19,41 +19,41 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec table of that run, which the run record "Sign-off run, 2026-12-25" keeps. Every measured figure is from the schematic: no layout is drawn or extracted yet, so the rows that the specification sets on the extracted core are judged here on the schematic. The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list.
 
-| Row | Limit | Worst | Unit | Where | Range | From |
-|---|---|---|---|---|---|---|
-| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | schematic |
-| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.8185 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7839 to 2.8185 | schematic |
-| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | schematic |
-| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.856 | schematic |
-| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 8.7195 to 8.7195 | schematic |
-| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 7.4003 to 8.7195 | schematic |
-| No-load supply current from VDD, typical; transistors | at most 300 | 203.02 | uA | typical iload=0.0 | 203.02 to 203.02 | schematic |
-| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | not measured |
-| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | not measured |
-| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | not measured |
-| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | not measured |
-| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | schematic |
-| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 89.801 | uV | fast iload=0.0001 | 78.561 to 89.801 | schematic |
-| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8006 | V | slow iload=0.0001 | 2.8001 to 2.8006 | schematic |
-| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 34.448 | dB | slow iload=0.0001 | 34.448 to 41.94 | schematic |
-| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 51.551 | dB | slow iload=0.0001 | 51.551 to 56.083 | schematic |
-| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2388 | V | slow | 3.2388 to 3.6278 | schematic |
-| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.162 | ns | slow | 0.138 to 0.162 | schematic |
-| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26344 | V | fast iload=0.0 | 0.23034 to 0.26344 | schematic |
-| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27944 | V | typical iload=0.0 | 0.23296 to 0.27944 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.069678 | V | typical iload=0.0001 | 0.044919 to 0.069678 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.083242 | V | slow iload=0.0 | 0.069703 to 0.083242 | schematic |
-| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2799 | V | slow iload=0.0 | 1.2799 to 1.7133 | schematic |
-| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017412 | V | fast iload=0.0 | 0.0057446 to 0.017412 | schematic |
-| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.5788 | us | fast iload=0.0 | 3.5788 to 6.3761 | schematic |
-| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.062771 | V | fast iload=0.0 | 0.024293 to 0.062771 | schematic |
-| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.8002 | V | fast iload=0.0 | 2.8 to 2.8002 | schematic |
-| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.018545 | V | slow iload=0.0 | -0.045331 to -0.018545 | schematic |
+| Row | Limit | Worst | Unit | Where | Range | Run | From |
+|---|---|---|---|---|---|---|---|
+| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | signoff run, 2026-12-25 | schematic |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.8185 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7839 to 2.8185 | signoff run, 2026-12-25 | schematic |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | signoff run, 2026-12-25 | schematic |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.856 | signoff run, 2026-12-25 | schematic |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 8.7195 to 8.7195 | signoff run, 2026-12-25 | schematic |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 7.4003 to 8.7195 | signoff run, 2026-12-25 | schematic |
+| No-load supply current from VDD, typical; transistors | at most 300 | 203.02 | uA | typical iload=0.0 | 203.02 to 203.02 | signoff run, 2026-12-25 | schematic |
+| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | signoff run, 2026-12-25 | schematic |
+| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 89.801 | uV | fast iload=0.0001 | 78.561 to 89.801 | signoff run, 2026-12-25 | schematic |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8006 | V | slow iload=0.0001 | 2.8001 to 2.8006 | signoff run, 2026-12-25 | schematic |
+| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 34.448 | dB | slow iload=0.0001 | 34.448 to 41.94 | signoff run, 2026-12-25 | schematic |
+| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 51.551 | dB | slow iload=0.0001 | 51.551 to 56.083 | signoff run, 2026-12-25 | schematic |
+| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2388 | V | slow | 3.2388 to 3.6278 | signoff run, 2026-12-25 | schematic |
+| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.162 | ns | slow | 0.138 to 0.162 | signoff run, 2026-12-25 | schematic |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26344 | V | fast iload=0.0 | 0.23034 to 0.26344 | signoff run, 2026-12-25 | schematic |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27944 | V | typical iload=0.0 | 0.23296 to 0.27944 | signoff run, 2026-12-25 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.069678 | V | typical iload=0.0001 | 0.044919 to 0.069678 | signoff run, 2026-12-25 | schematic |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.083242 | V | slow iload=0.0 | 0.069703 to 0.083242 | signoff run, 2026-12-25 | schematic |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2799 | V | slow iload=0.0 | 1.2799 to 1.7133 | signoff run, 2026-12-25 | schematic |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017412 | V | fast iload=0.0 | 0.0057446 to 0.017412 | signoff run, 2026-12-25 | schematic |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.5788 | us | fast iload=0.0 | 3.5788 to 6.3761 | signoff run, 2026-12-25 | schematic |
+| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.062771 | V | fast iload=0.0 | 0.024293 to 0.062771 | signoff run, 2026-12-25 | schematic |
+| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.8002 | V | fast iload=0.0 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
+| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.018545 | V | slow iload=0.0 | -0.045331 to -0.018545 | signoff run, 2026-12-25 | schematic |
 
 ## Commands
 
