@@ -13,8 +13,10 @@ Rref vref_s vref 10k
 Ibias 0 ibias {ibias}
 Rbias ibias 0 10meg
 
-* regulator core, its load and the comparator's bias diode
-XDUT vpump 0 vdd en ibias vref vreg vreg pgtap ibpg regcore
+* regulator control and core, its load and the comparator's bias diode
+* FULL is tied to EN, since the pump here is a source at full strength
+XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vreg pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {2.8/max(iload,1e-12)}
 XMPG ibpg ibpg vpump vpump sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -28,6 +30,6 @@ let vg = v(xdut.gate)
 echo "vout = $&vout"
 echo "vpump_v = $&vp"
 echo "gate_v = $&vg"
-print v(xdut.fb) v(xdut.vref_ss) v(xdut.en_h) v(xdut.dis_h) v(xdut.nok_v) v(xdut.okr) v(pgtap) i(vpump)
+print v(xdut.fb) v(vrefss) v(enh) v(dish) v(xctl.nok_v) v(vok) v(pgtap) i(vpump)
 .endc
 .end

@@ -14,8 +14,10 @@ Ibias 0 ibias {ibias}
 Rbias ibias 0 10meg
 .param rpump=1.2k
 
-* regulator core with the loop broken between VREG and VSENSE
-XDUT vpump 0 vdd en ibias vref vreg vsense pgtap ibpg regcore
+* regulator control and core with the loop broken between VREG and VSENSE
+* FULL is tied to EN, since the pump here is a source at full strength
+XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vprobe vsense vreg dc 0 ac 1
 Iprobe 0 vsense dc 0 ac 0
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
@@ -59,11 +61,24 @@ alter @iprobe[acmag] = 0
 alter @vpump[acmag] = 1
 alter @vpump[dc] = vpdc
 alter rpump = 1m
-ac dec 40 1meg 30meg
+ac dec 40 1k 30meg
 let psr = -db(v(vreg))
 meas ac psr_10m find psr at=10meg
 meas ac psr_20m find psr at=20meg
 echo "psr_10m_db = $&psr_10m"
 echo "psr_20m_db = $&psr_20m"
+
+* rejection in the loop's band and its minimum over the sweep
+meas ac psr_10k find psr at=10k
+meas ac psr_100k find psr at=100k
+meas ac psr_1m find psr at=1meg
+echo "psr_10k_db = $&psr_10k"
+echo "psr_100k_db = $&psr_100k"
+echo "psr_1m_db = $&psr_1m"
+let psr_min = vecmin(psr)
+echo "psr_min_db = $&psr_min"
+let at_min = real(frequency)*(psr le psr_min+1e-9)
+let psr_min_khz = vecmax(at_min)/1000
+echo "psr_min_khz = $&psr_min_khz"
 .endc
 .end

@@ -21,7 +21,7 @@ Rload vreg 0 {2.8/max(iload,1e-12)}
 Cpg pg 0 10f
 
 .control
-save v(vreg) v(pg) i(vvdd) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2)
+save v(vreg) v(pg) i(vvdd) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2) v(xjars.xctl.en_v)
 tran 0.5n 25u 0 0.5n
 
 * output after start-up
@@ -42,6 +42,12 @@ echo "settle_us = $&settle"
 meas tran t_pg when v(pg)=0.9 rise=1
 let pg_us = (t_pg-1u)*1e6
 echo "pg_us = $&pg_us"
+
+* output when the core's enable sets, the parked pass device's leak
+meas tran t_enable when v(xjars.xctl.en_v)=0.8 rise=1
+meas tran vreg_at_enable_v find v(vreg) at=t_enable
+let enable_us = (t_enable-1u)*1e6
+echo "enable_us = $&enable_us"
 
 * figures for the design review
 meas tran vreg_peak_v max v(vreg) from=1u to=25u

@@ -22,6 +22,8 @@ Cpg pg 0 10f
 
 .control
 save v(vreg) v(pg) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2)
+save v(xjars.xcore.gate) v(xjars.ibrep) v(xjars.ibea) v(xjars.xcore.fb) v(xjars.pgtap)
+save v(xjars.xcore.xea.n1) v(xjars.xcore.xea.nd) v(xjars.xcore.xea.tail) v(xjars.xcore.xea.nz)
 tran 0.5n 32u 0 0.5n
 
 * output left when EN rises again, and the second start
@@ -54,5 +56,32 @@ meas tran drain_fwd_v max drain from=0 to=32u
 let plate = (v(xjars.xdbl.top1)+v(xjars.xdbl.top2))/2-abs(v(xjars.xdbl.top1)-v(xjars.xdbl.top2))/2
 meas tran plate_min_v min plate from=0 to=32u
 meas tran vreg_peak_v max v(vreg) from=17u to=32u
+
+* lowest core node while VPUMP is emptied
+meas tran low_gate min v(xjars.xcore.gate) from=15u to=17.5u
+meas tran low_ibrep min v(xjars.ibrep) from=15u to=17.5u
+meas tran low_ibea min v(xjars.ibea) from=15u to=17.5u
+meas tran low_n1 min v(xjars.xcore.xea.n1) from=15u to=17.5u
+meas tran low_nd min v(xjars.xcore.xea.nd) from=15u to=17.5u
+meas tran low_tail min v(xjars.xcore.xea.tail) from=15u to=17.5u
+meas tran low_nz min v(xjars.xcore.xea.nz) from=15u to=17.5u
+meas tran low_fb min v(xjars.xcore.fb) from=15u to=17.5u
+meas tran low_pgtap min v(xjars.pgtap) from=15u to=17.5u
+meas tran low_vreg min v(vreg) from=15u to=17.5u
+meas tran low_vpump min v(xjars.vpump) from=15u to=17.5u
+let lowest = vector(11)
+let lowest[0] = low_gate
+let lowest[1] = low_ibrep
+let lowest[2] = low_ibea
+let lowest[3] = low_n1
+let lowest[4] = low_nd
+let lowest[5] = low_tail
+let lowest[6] = low_nz
+let lowest[7] = low_fb
+let lowest[8] = low_pgtap
+let lowest[9] = low_vreg
+let lowest[10] = low_vpump
+let core_low = vecmin(lowest)
+echo "powerdown_low_v = $&core_low"
 .endc
 .end

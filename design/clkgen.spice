@@ -1,5 +1,5 @@
 * Jars clock generator
-.subckt clkgen VDD GND CLK EN BP1 BP2
+.subckt clkgen VDD GND CLK EN BP1 BP2 FULL
 
 * input buffer
 XMbuf1p clock_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ light load on the 1 kohm clock source
@@ -140,6 +140,12 @@ XMstr3n strong_b strong GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3
 XMhead supply_strong strong_b VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=0.15 ad=104.4 as=104.4 pd=740.88 ps=740.88 nf=64  $ 6 ohm at the slow corner, shared by both pull-ups, which never conduct together
 XMfoot ground_strong strong GND GND sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=27.84 as=27.84 pd=198.96 ps=198.96 nf=16  $ 6 ohm at the slow corner, shared by both pull-downs
 
+* full-drive flag for the regulator's enable
+XMfull1p full_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, isolates the footer's gate net
+XMfull1n full_b strong GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, isolates the footer's gate net
+XMfull2p FULL full_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives two small gates in the regulator's control
+XMfull2n FULL full_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives two small gates in the regulator's control
+
 * wire loads
 Cw_gate_p1 gate_p1 GND 10f  $ estimate, gate bus along the 16 fingers
 Cw_gate_p2 gate_p2 GND 10f  $ estimate, gate bus along the 16 fingers
@@ -147,5 +153,6 @@ Cw_BP1 BP1 GND 20f  $ estimate, route to the plate
 Cw_BP2 BP2 GND 20f  $ estimate, route to the plate
 Cw_supply_strong supply_strong GND 50f  $ estimate, rail along both output stages
 Cw_ground_strong ground_strong GND 50f  $ estimate, rail along both output stages
+Cw_FULL FULL GND 20f  $ estimate, route to the regulator's control
 
 .ends clkgen

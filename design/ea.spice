@@ -1,5 +1,5 @@
 * Error amplifier
-.subckt ea VPUMP GND INP INN OUT IB ENB
+.subckt ea VPUMP GND INP INN OUT IB ENB DISV
 + w_in=16.78 l_in=2.26 w_ld=4.79 l_ld=2.88 w_t=7.83 w_p2=12.59 l_b=4 cc=9.22 rz=79.84
 * Every parameter but l_b comes from the corner-based search in runs/size-ea.log, rounded to 10 nm, 10 fF and 10 ohm.
 
@@ -28,5 +28,12 @@ Cw_out OUT GND {0.02*cc*1e-12} $ estimate: Miller bottom plate to substrate
 Cw_n1 n1 GND 5f $ estimate: wiring
 
 * disable switch
-XMD1 n1 ENB nd GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ parks n1 on the mirror's gate voltage while the pull-up holds the output, so start-up needs no slew of n1
+XMD1 n1 ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ holds the second stage off while the core waits, so the Miller capacitor cannot turn it on as VPUMP ramps
+
+* power-down clamps, driven from VDD
+* While EN is low VPUMP is emptied and the Miller and gate capacitors drag these nodes under ground. The level-shifted disable collapses with VPUMP, so only a VDD-level gate can hold them.
+XMC1 n1 DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ takes the Miller capacitor's discharge with little drop
+XMC2 nd DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same as XMC1
+XMC3 nz DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ same as XMC1, on the capacitor's side of the nulling resistor
+XMC4 tail DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ the tail floats once the bias is off, and its well capacitance drags it down with VPUMP
 .ends ea

@@ -22,7 +22,7 @@ params = [
     Parameter("rz", 10.0, 300.0, 80.0, log=True, subckt="ea"),
     Parameter("c_gate", 5.0, 20.0, 10.0, subckt="postreg"),
     Parameter("c_ff", 1.0, 10.0, 4.0, log=True, subckt="postreg"),
-    Parameter("r_ss", 20.0, 150.0, 50.0, log=True, subckt="regcore"),
+    Parameter("r_ss", 20.0, 150.0, 50.0, log=True, subckt="regctl"),
 ]
 
 # Design targets, with margin over the specification's rows
@@ -49,6 +49,7 @@ EN_RISE = 0.5e-6
 TRAN_STOP = 14e-6
 
 deck = f"""* Regulator core in its loop, four copies
+.include {DESIGN}/regctl.spice
 .include {DESIGN}/regcore.spice
 .include {DESIGN}/ea.spice
 .include {DESIGN}/postreg.spice
@@ -71,7 +72,8 @@ Rref vref_s vref 10k
 Ibias 0 ibias {{ibias}}
 Rbias ibias 0 10meg
 Ren en en_in 1k
-XDUT vpump 0 vdd en_in ibias vref vreg vsense pgtap ibpg regcore
+XCTL vpump 0 vdd en_in en_in ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {{{VOUT}/max(iload,1e-12)}}
 XMPG ibpg ibpg vpump vpump sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5

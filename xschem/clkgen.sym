@@ -32,5 +32,8 @@ T {BP1} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=BP2 dir=out}
 L 4 100 40 80 40 {}
 T {BP2} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=FULL dir=out}
+L 4 100 60 80 60 {}
+T {FULL} 75 54 0 1 0.2 0.2 {}
 T {@symname} 0 42 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -20 0 0 0.2 0.2 {hcenter=true}

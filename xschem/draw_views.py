@@ -10,21 +10,30 @@ BLOCKS = {
     "clkgen": [
         ("VDD", "inout", "left"), ("GND", "inout", "left"), ("CLK", "in", "left"),
         ("EN", "in", "left"), ("BP1", "out", "right"), ("BP2", "out", "right"),
+        ("FULL", "out", "right"),
     ],
     "doubler": [
         ("VDD", "inout", "left"), ("GND", "inout", "left"), ("BP1", "in", "left"),
         ("BP2", "in", "left"), ("VPUMP", "inout", "right"),
     ],
-    "regcore": [
+    "regctl": [
         ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VDD", "inout", "left"),
-        ("EN", "in", "left"), ("IBIAS", "inout", "left"), ("VREF", "in", "left"),
+        ("EN", "in", "left"), ("FULL", "in", "left"), ("IBIAS", "inout", "left"),
+        ("VREF", "in", "left"), ("VREG", "inout", "left"), ("VREFSS", "out", "right"),
+        ("IBEA", "inout", "right"), ("IBREP", "inout", "right"), ("IBPG", "inout", "right"),
+        ("ENH", "out", "right"), ("DISH", "out", "right"), ("VOK", "out", "right"),
+        ("DISV", "out", "right"),
+    ],
+    "regcore": [
+        ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VREFSS", "in", "left"),
+        ("IBEA", "inout", "left"), ("IBREP", "inout", "left"), ("ENH", "in", "left"),
+        ("DISH", "in", "left"), ("VOK", "in", "left"), ("DISV", "in", "left"),
         ("VREG", "out", "right"), ("VSENSE", "in", "left"), ("PGTAP", "out", "right"),
-        ("IBPG", "inout", "right"),
     ],
     "ea": [
         ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("INP", "in", "left"),
         ("INN", "in", "left"), ("OUT", "out", "right"), ("IB", "inout", "left"),
-        ("ENB", "in", "left"),
+        ("ENB", "in", "left"), ("DISV", "in", "left"),
     ],
     "postreg": [
         ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("GATE", "in", "left"),
@@ -40,9 +49,12 @@ BLOCKS = {
 
 # instance, block, net on each port in port order
 INSTANCES = [
-    ("xclk", "clkgen", ["VDD", "GND", "CLK", "EN", "BP1", "BP2"]),
+    ("xclk", "clkgen", ["VDD", "GND", "CLK", "EN", "BP1", "BP2", "FULL"]),
     ("xdbl", "doubler", ["VDD", "GND", "BP1", "BP2", "VPUMP"]),
-    ("xcore", "regcore", ["VPUMP", "GND", "VDD", "EN", "IBIAS", "VREF", "VREG", "VREG", "PGTAP", "IBPG"]),
+    ("xctl", "regctl", ["VPUMP", "GND", "VDD", "EN", "FULL", "IBIAS", "VREF", "VREG", "VREFSS",
+                        "IBEA", "IBREP", "IBPG", "ENH", "DISH", "VOK", "DISV"]),
+    ("xcore", "regcore", ["VPUMP", "GND", "VREFSS", "IBEA", "IBREP", "ENH", "DISH", "VOK", "DISV",
+                          "VREG", "VREG", "PGTAP"]),
     ("xpg", "pgcomp", ["VPUMP", "VDD", "GND", "PGTAP", "VREF", "IBPG", "EN", "PG"]),
 ]
 

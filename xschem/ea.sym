@@ -11,9 +11,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 0 {}
+L 4 80 0 80 160 {}
+L 4 80 160 -80 160 {}
+L 4 -80 160 -80 0 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VPUMP dir=inout}
 L 4 -100 20 -80 20 {}
 T {VPUMP} -75 14 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {IB} -75 94 0 0 0.2 0.2 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=ENB dir=in}
 L 4 -100 120 -80 120 {}
 T {ENB} -75 114 0 0 0.2 0.2 {}
-T {@symname} 0 62 0 0 0.3 0.3 {hcenter=true}
+B 5 -102.5 137.5 -97.5 142.5 {name=DISV dir=in}
+L 4 -100 140 -80 140 {}
+T {DISV} -75 134 0 0 0.2 0.2 {}
+T {@symname} 0 72 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -20 0 0 0.2 0.2 {hcenter=true}

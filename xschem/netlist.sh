@@ -41,7 +41,7 @@ if [ ! -s "$netlist" ]; then
     exit 1
 fi
 missing=0
-for line in '^\.subckt jars ' '^xclk ' '^xdbl ' '^xcore ' '^xpg '; do
+for line in '^\.subckt jars ' '^xclk ' '^xdbl ' '^xctl ' '^xcore ' '^xpg '; do
     if ! grep -q "$line" "$netlist"; then
         echo "netlist: no line matching '$line'" >&2
         missing=1
