@@ -14,10 +14,10 @@ Rbias vdd nbias 10meg
 XNB0 nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XNB1 ib nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
-* hold the tap at 2.8 V in VREG terms, then sweep to 2.4 V and back
+* hold the tap at 2.8 V in VREG terms, then sweep it at 4 mV/us from 2.66 V to 2.46 V and back
 Vref refsrc 0 {vref}
 Rref refsrc inn 10k
-Vtap tapsrc 0 pwl(0 {2.8*13/28} 20u {2.8*13/28} 120u {2.4*13/28} 220u {2.8*13/28})
+Vtap tapsrc 0 pwl(0 {2.8*13/28} 16u {2.8*13/28} 18u {2.66*13/28} 68u {2.46*13/28} 118u {2.66*13/28})
 Rtap tapsrc inp 10k
 
 * enable at 0.1 us, drop EN from 10 us to 14 us
@@ -28,30 +28,31 @@ Renable ensrc en 1k
 XDUT vpump vdd 0 inp inn ib en pg pgcomp
 Cload pg 0 10f
 
-.tran 5n 220u 0 5n
+.tran 5n 118u 0 5n
 
 .control
-save v(pg) v(inp) v(vpump) v(vdd) i(Vramp)
+save v(pg) v(inp) v(ramp) v(vdd) i(Vramp)
 run
 let half = mean(v(vdd)) / 2
 
 * check the gating while the pump starts and while disabled
-meas tran pg_vpump_low_v max v(pg) from=0 to=3.46u
-meas tran pg_release_vpump_v find v(vpump) when v(pg)=$&half rise=1
+* The comparator keeps its trips down to a VPUMP of 2.5 V, and the ramp passes 2.6 V at 3.6 us.
+meas tran pg_vpump_low_v max v(pg) from=0 to=3.6u
+meas tran pg_release_vpump_v find v(ramp) when v(pg)=$&half rise=1
 meas tran pg_high_v avg v(pg) from=8u to=10u
 meas tran pg_en_low_v max v(pg) from=10.02u to=14u
 
 * average the VPUMP current with PG high and with PG low
 meas tran pump_current avg i(Vramp) from=6u to=10u
-meas tran pump_current_low avg i(Vramp) from=110u to=120u
+meas tran pump_current_low avg i(Vramp) from=70u to=75u
 let iq = -pump_current * 1e6
 let iq_low = -pump_current_low * 1e6
 echo "iq_ua = $&iq"
 echo "iq_pg_low_ua = $&iq_low"
 
 * find the trips in VREG terms
-meas tran tap_fall find v(inp) when v(pg)=$&half fall=1 td=20u
-meas tran tap_rise find v(inp) when v(pg)=$&half rise=1 td=120u
+meas tran tap_fall find v(inp) when v(pg)=$&half fall=1 td=16u
+meas tran tap_rise find v(inp) when v(pg)=$&half rise=1 td=68u
 let fall = tap_fall * 28 / 13
 let rise = tap_rise * 28 / 13
 let hysteresis = (rise - fall) * 1000
@@ -63,7 +64,7 @@ echo "hyst_mv = $&hysteresis"
 let high = v(pg) gt half
 let last = length(high) - 1
 let step = high[1,last] - high[0,last-1]
-let window = time[1,last] gt 20u
+let window = time[1,last] gt 16u
 let edges = mean(abs(step) * window) * last
 echo "pg_edges = $&edges"
 .endc

@@ -23,13 +23,18 @@ XM6 Y X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3.9 l=4 ad=1.95 as=1.95 pd=8.8 ps
 * output stage
 XM7 ABOVE X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $ twice XM3, outsinks the pull-up whenever X conducts
 
-* pump-low detector
-XMD PUMPOK VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ small, so PG is released about 1.1 V above VDD
+* pump-low detector with hysteresis
+* The detector sees VPUMP through a 60 ns RC, because the pump's 20 MHz ripple grows with
+* an overload and would otherwise toggle the gate as VPUMP sags through it.
+XRF VPUMP VPF GND sky130_fd_pr__res_high_po w=0.69 l=106 $ about 50 kohm, drops about 40 mV more while the pump is low, which adds to the hysteresis
+XCF VPF GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, leaves about 10 mV of 80 mV ripple at 20 MHz; bottom plate on GND
+XMD PUMPOK VDD VPF VPF sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3 $ small, so PG is released about 1.2 V above VDD; own well on VPF, since VPF lags VPUMP when it is emptied
 XMK1 PUMPOK VDD K1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ five in series sink about 0.2 uA, the detector must beat them
 XMK2 K1 VDD K2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ stack, models end at 20 um length
 XMK3 K2 VDD K3 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ stack, models end at 20 um length
 XMK4 K3 VDD K4 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ stack, models end at 20 um length
 XMK5 K4 VDD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ stack, models end at 20 um length
+XMK6 PUMPOK PUMPLOW GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ about 0.8 uA more while the pump is low, five times the stack, so the gate opens about 0.2 V above where it closes
 
 * level shift to VDD
 XML1 BELOW ABOVE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ thick gate takes VPUMP

@@ -3,12 +3,19 @@
 Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.71 V to 1.89 V supply with a cross-coupled charge pump and regulates the pumped rail down to a quiet 2.8 V with a PMOS post-regulator, for the pixel reset drains at up to 100 uA from -40 C to 85 C. A hysteretic comparator flags power-good at 92% of the target. Everything after the doubler runs from the pumped rail (up to about 3.8 V) on g5v0d10v5 devices, and the clock generator runs from VDD on 1.8 V devices.
 
 ```
- CLK ─►┌────────┐ BP1 ┌─────────┐ VPUMP ┌──────────────────────────────────┐ VREG  ┌──────────────┐
- EN ──►│ clkgen ├────►│ doubler ├──────►│ regcore                          ├──┬───►│ 200 pF + R   │
-       │ (VDD)  ├────►│ 2x50 pF │       │ enable/bias ─► ea ─► postreg     │  │    │ (the load)   │
-       └────────┘ BP2 │ 100 pF  │       │                 (pass, divider)  │◄─┘    └──────────────┘
-                      └─────────┘       │ VREF, IBIAS               PGTAP  │ VSENSE
-                                        └──────────────────┬───────────────┘
+ CLK ─►┌────────┐ BP1 ┌─────────┐ VPUMP ┌──────────────────────────────────────┐        ┌──────────────┐
+ EN ──►│ clkgen ├────►│ doubler ├──────►│ regctl (schematic)                   │        │ 200 pF + R   │
+       │ (VDD)  ├────►│ 2x50 pF │       │ enable latch, VPUMP detector, bias,  │        │ (the load)   │
+       │        │ BP2 │ 100 pF  │       │ level shift, soft start, discharge   │        └──────▲───────┘
+       │        │     └─────────┘  FULL │                                      │               │
+       │        ├──────────────────────►│                                      │               │
+       └────────┘                       └──────┬───────────────────────────────┘               │
+                                               │ VREFSS, IBEA, IBREP, ENH, DISH, VOK, DISV     │
+                                        ┌──────▼───────────────────────────────┐ VREG          │
+                                        │ regcore (drawn)                      ├───────────────┤
+                                        │ ea ─► postreg (pass, gate cap,       │◄──────────────┘
+                                        │        divider), pass-gate park      │ VSENSE
+                                        └──────────────────┬───────────────────┘
                                                            ▼ PGTAP, IBPG
                                                      ┌──────────┐  PG
                                                      │ pgcomp   ├─────►
@@ -82,13 +89,13 @@ CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of the user's decoupling |
 | PG | output | VDD | power-good, high above 92% of 2.8 V |
 
-EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
+EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0005 V to 0.196 V over the sign-off corners on the schematic; own row `pass_hold`). The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
 
 ## Design
 
 The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for about 3 us, then through about 500 ohm for about 2 us, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up.
 
-The regulator core's enable is a latch that sets once EN is high and VPUMP has passed a detector's trip, VDD + 0.87 V to 1.27 V over the 17 corners of the search on the schematic (the run record "VPUMP detector trip over the 17 search corners"), and clears when EN falls. While it waits, the pass gate is parked at the voltage of a replica of the pass device that carries 1 uA, and the amplifier's first stage is parked at its operating point; the parked pass device still conducts while VPUMP ramps after power-up, so VREG reaches 0.60 V to 0.76 V before the core starts at the three sign-off corners (hand-run copies of the re-enable testbench on the schematic, in the note "Slow start and overshoot of the regulator core"; an open item on the pending list). The amplifier's reference then rises through an RC soft start. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
+The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's trip (VDD + 0.87 V to 1.27 V over the 17 corners of the search on the schematic, the run record "VPUMP detector trip over the 17 search corners") and the clock generator reports full plate drive (FULL), and it clears when EN falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises through an RC soft start. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
 
 The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
 
