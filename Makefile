@@ -9,7 +9,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full check-ea review clean
 
-all: netlist
+all: netlist layout
 
 # Top-level netlist from the xschem schematic
 netlist: build/xschem/jars.spice
@@ -70,3 +70,20 @@ review-%: netlist
 
 clean:
 	rm -rf build
+
+# Short benches at the crossings of the specification's ranges, logged in runs/ (outside CI)
+CROSSINGS_JOBS ?= 3
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
+
+# Regulator core layout from its Magic script; the .mag and .gds stay in build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-picture
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/regcore.tcl </dev/null
+	test -s build/layout/regcore.gds && test -s build/layout/regcore.mag
+
+# The committed picture of the layout
+layout-picture: layout
+	$(PYTHON_EXE) doc/regcore-layout.py build/layout/regcore.gds doc/regcore-layout.png

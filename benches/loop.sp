@@ -1,5 +1,8 @@
 Regulation loop gain and supply rejection
 
+* regulator control, for configurations that do not list it as a cell
+.include design/regctl.spice
+
 * supplies and inputs
 Vvdd vdd_s 0 {vdd}
 Rvdd vdd_s vdd 1
@@ -17,7 +20,7 @@ Rbias ibias 0 10meg
 * regulator control and core with the loop broken between VREG and VSENSE
 * FULL is tied to EN, since the pump here is a source at full strength
 XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
-XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
+XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vprobe vsense vreg dc 0 ac 1
 Iprobe 0 vsense dc 0 ac 0
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2

@@ -19,7 +19,7 @@ Rbias ibias 0 10meg
 * regulator control and core and its load
 * FULL is tied to EN, since the pump here is a source at full strength
 XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
-XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vreg pgtap regcore
+XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vreg pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {2.8/max(iload,1e-12)}
 XMPG ibpg ibpg vpump vpump sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5

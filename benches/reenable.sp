@@ -23,7 +23,7 @@ Cpg pg 0 10f
 .control
 save v(vreg) v(pg) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2)
 save v(xjars.xcore.gate) v(xjars.ibrep) v(xjars.ibea) v(xjars.xcore.fb) v(xjars.pgtap)
-save v(xjars.xcore.xea.n1) v(xjars.xcore.xea.nd) v(xjars.xcore.xea.tail) v(xjars.xcore.xea.nz)
+save v(xjars.xcore.xea_n1) v(xjars.xcore.xea_nd) v(xjars.xcore.xea_tail) v(xjars.xcore.xea_nz)
 tran 0.5n 32u 0 0.5n
 
 * output left when EN rises again, and the second start
@@ -58,13 +58,14 @@ meas tran plate_min_v min plate from=0 to=32u
 meas tran vreg_peak_v max v(vreg) from=17u to=32u
 
 * lowest core node while VPUMP is emptied
+* Inner nets of the amplifier carry the names of the extracted core (xea_n1), which simulates in every bench.
 meas tran low_gate min v(xjars.xcore.gate) from=15u to=17.5u
 meas tran low_ibrep min v(xjars.ibrep) from=15u to=17.5u
 meas tran low_ibea min v(xjars.ibea) from=15u to=17.5u
-meas tran low_n1 min v(xjars.xcore.xea.n1) from=15u to=17.5u
-meas tran low_nd min v(xjars.xcore.xea.nd) from=15u to=17.5u
-meas tran low_tail min v(xjars.xcore.xea.tail) from=15u to=17.5u
-meas tran low_nz min v(xjars.xcore.xea.nz) from=15u to=17.5u
+meas tran low_n1 min v(xjars.xcore.xea_n1) from=15u to=17.5u
+meas tran low_nd min v(xjars.xcore.xea_nd) from=15u to=17.5u
+meas tran low_tail min v(xjars.xcore.xea_tail) from=15u to=17.5u
+meas tran low_nz min v(xjars.xcore.xea_nz) from=15u to=17.5u
 meas tran low_fb min v(xjars.xcore.fb) from=15u to=17.5u
 meas tran low_pgtap min v(xjars.pgtap) from=15u to=17.5u
 meas tran low_vreg min v(vreg) from=15u to=17.5u

@@ -23,9 +23,23 @@ XM2 OUT n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w={2*w_ld*w_p2/w_t} l={l_ld} ad=
 
 * Miller capacitor and nulling resistor
 XCC nz OUT sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc*500)} l={sqrt(cc*500)} $ sets the dominant pole; bottom plate on the driven output
-XRZ n1 nz GND sky130_fd_pr__res_high_po w=0.69 l={max(2,(rz*1000-409)*0.689/325-0.247)} $ above 1/gm2, so its zero falls below the loop crossover
-Cw_out OUT GND {0.02*cc*1e-12} $ estimate: Miller bottom plate to substrate
-Cw_n1 n1 GND 5f $ estimate: wiring
+* The nulling resistor is 16 equal units in series, as drawn, since each unit's heads add about 409 ohm to the body.
+XRZ1 n1 nr1 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)} $ above 1/gm2 in all, so its zero falls below the loop crossover
+XRZ2 nr1 nr2 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ3 nr2 nr3 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ4 nr3 nr4 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ5 nr4 nr5 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ6 nr5 nr6 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ7 nr6 nr7 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ8 nr7 nr8 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ9 nr8 nr9 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ10 nr9 nr10 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ11 nr10 nr11 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ12 nr11 nr12 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ13 nr12 nr13 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ14 nr13 nr14 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ15 nr14 nr15 GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
+XRZ16 nr15 nz GND sky130_fd_pr__res_high_po_0p69 l={max(0.5,(rz*1000/16-409)*0.689/325-0.247)}
 
 * disable switch
 XMD1 n1 ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ holds the second stage off while the core waits, so the Miller capacitor cannot turn it on as VPUMP ramps

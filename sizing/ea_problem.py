@@ -73,7 +73,7 @@ Ibias 0 ibias {{ibias}}
 Rbias ibias 0 10meg
 Ren en en_in 1k
 XCTL vpump 0 vdd en_in en_in ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
-XDUT vpump 0 vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
+XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {{{VOUT}/max(iload,1e-12)}}
 XMPG ibpg ibpg vpump vpump sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5

@@ -25,7 +25,8 @@ BLOCKS = {
         ("DISV", "out", "right"),
     ],
     "regcore": [
-        ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VREFSS", "in", "left"),
+        ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VDD", "inout", "left"),
+        ("VREFSS", "in", "left"),
         ("IBEA", "inout", "left"), ("IBREP", "inout", "left"), ("ENH", "in", "left"),
         ("DISH", "in", "left"), ("VOK", "in", "left"), ("DISV", "in", "left"),
         ("VREG", "out", "right"), ("VSENSE", "in", "left"), ("PGTAP", "out", "right"),
@@ -53,7 +54,7 @@ INSTANCES = [
     ("xdbl", "doubler", ["VDD", "GND", "BP1", "BP2", "VPUMP"]),
     ("xctl", "regctl", ["VPUMP", "GND", "VDD", "EN", "FULL", "IBIAS", "VREF", "VREG", "VREFSS",
                         "IBEA", "IBREP", "IBPG", "ENH", "DISH", "VOK", "DISV"]),
-    ("xcore", "regcore", ["VPUMP", "GND", "VREFSS", "IBEA", "IBREP", "ENH", "DISH", "VOK", "DISV",
+    ("xcore", "regcore", ["VPUMP", "GND", "VDD", "VREFSS", "IBEA", "IBREP", "ENH", "DISH", "VOK", "DISV",
                           "VREG", "VREG", "PGTAP"]),
     ("xpg", "pgcomp", ["VPUMP", "VDD", "GND", "PGTAP", "VREF", "IBPG", "EN", "PG"]),
 ]

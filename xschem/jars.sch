@@ -48,22 +48,23 @@ C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=DISV}
 C {regcore.sym} 1440 0 0 0 {name=xcore}
 C {lab_pin.sym} 1340 20 0 0 {name=l29 lab=VPUMP}
 C {lab_pin.sym} 1340 40 0 0 {name=l30 lab=GND}
-C {lab_pin.sym} 1340 60 0 0 {name=l31 lab=VREFSS}
-C {lab_pin.sym} 1340 80 0 0 {name=l32 lab=IBEA}
-C {lab_pin.sym} 1340 100 0 0 {name=l33 lab=IBREP}
-C {lab_pin.sym} 1340 120 0 0 {name=l34 lab=ENH}
-C {lab_pin.sym} 1340 140 0 0 {name=l35 lab=DISH}
-C {lab_pin.sym} 1340 160 0 0 {name=l36 lab=VOK}
-C {lab_pin.sym} 1340 180 0 0 {name=l37 lab=DISV}
-C {lab_pin.sym} 1540 20 0 1 {name=l38 lab=VREG}
-C {lab_pin.sym} 1340 200 0 0 {name=l39 lab=VREG}
-C {lab_pin.sym} 1540 40 0 1 {name=l40 lab=PGTAP}
+C {lab_pin.sym} 1340 60 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 1340 80 0 0 {name=l32 lab=VREFSS}
+C {lab_pin.sym} 1340 100 0 0 {name=l33 lab=IBEA}
+C {lab_pin.sym} 1340 120 0 0 {name=l34 lab=IBREP}
+C {lab_pin.sym} 1340 140 0 0 {name=l35 lab=ENH}
+C {lab_pin.sym} 1340 160 0 0 {name=l36 lab=DISH}
+C {lab_pin.sym} 1340 180 0 0 {name=l37 lab=VOK}
+C {lab_pin.sym} 1340 200 0 0 {name=l38 lab=DISV}
+C {lab_pin.sym} 1540 20 0 1 {name=l39 lab=VREG}
+C {lab_pin.sym} 1340 220 0 0 {name=l40 lab=VREG}
+C {lab_pin.sym} 1540 40 0 1 {name=l41 lab=PGTAP}
 C {pgcomp.sym} 1920 0 0 0 {name=xpg}
-C {lab_pin.sym} 1820 20 0 0 {name=l41 lab=VPUMP}
-C {lab_pin.sym} 1820 40 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 1820 60 0 0 {name=l43 lab=GND}
-C {lab_pin.sym} 1820 80 0 0 {name=l44 lab=PGTAP}
-C {lab_pin.sym} 1820 100 0 0 {name=l45 lab=VREF}
-C {lab_pin.sym} 1820 120 0 0 {name=l46 lab=IBPG}
-C {lab_pin.sym} 1820 140 0 0 {name=l47 lab=EN}
-C {lab_pin.sym} 2020 20 0 1 {name=l48 lab=PG}
+C {lab_pin.sym} 1820 20 0 0 {name=l42 lab=VPUMP}
+C {lab_pin.sym} 1820 40 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1820 60 0 0 {name=l44 lab=GND}
+C {lab_pin.sym} 1820 80 0 0 {name=l45 lab=PGTAP}
+C {lab_pin.sym} 1820 100 0 0 {name=l46 lab=VREF}
+C {lab_pin.sym} 1820 120 0 0 {name=l47 lab=IBPG}
+C {lab_pin.sym} 1820 140 0 0 {name=l48 lab=EN}
+C {lab_pin.sym} 2020 20 0 1 {name=l49 lab=PG}
