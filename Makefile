@@ -74,7 +74,7 @@ clean:
 # Short benches at the crossings of the specification's ranges, logged in runs/ (outside CI)
 CROSSINGS_JOBS ?= 3
 .PHONY: crossings
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) scripts/crossings.py -j $(CROSSINGS_JOBS)
 
 # Regulator core layout from its Magic script; the .mag and .gds stay in build/layout

@@ -96,8 +96,8 @@ XRsoft2 soft2 BP2 GND sky130_fd_pr__res_high_po w=4 l=19.5  $ about 1.6 kohm, 4 
 
 * start-up delay
 * The reset switches clear both delays as soon as EN falls, so a 2 us EN-low pulse restarts with soft edges.
-XMenbp enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives two reset switches
-XMenbn enable_b EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives two reset switches
+XMenbp enable_b EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, drives two reset switches and the plate hold's delay
+XMenbn enable_b EN GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum, drives two reset switches and the plate hold's delay
 XRdelay EN delay GND sky130_fd_pr__res_high_po w=0.69 l=847  $ about 400 kohm
 XCdelay delay GND sky130_fd_pr__cap_mim_m3_1 w=86.6 l=86.6  $ 15 pF, soft edges for about 3 us at the slow corner, long enough for VPUMP to pass 3 V
 XMreset delay enable_b GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 15 pF in a few ns
@@ -139,6 +139,14 @@ XMstr3p strong_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6
 XMstr3n strong_b strong GND GND sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ drives the 1 pF header gate
 XMhead supply_strong strong_b VDD VDD sky130_fd_pr__pfet_01v8 w=640 l=0.15 ad=104.4 as=104.4 pd=740.88 ps=740.88 nf=64  $ 6 ohm at the slow corner, shared by both pull-ups, which never conduct together
 XMfoot ground_strong strong GND GND sky130_fd_pr__nfet_01v8 w=128 l=0.15 ad=27.84 as=27.84 pd=198.96 ps=198.96 nf=16  $ 6 ohm at the slow corner, shared by both pull-downs
+
+* plate hold while EN is low
+* At a discharged start a top plate charges from VDD through its precharge junction within a nanosecond. A bottom plate held only by its soft driver rises with it, so the flying capacitor does not slow the top plate and the well follower falls behind. The output pull-downs are on whenever EN is low, so this switch under them holds both bottom plates near ground.
+* The switch turns on through a delay of about 0.4 us, after the soft drivers have brought the plates down, so the last edge before a stop stays soft. EN releases it within a few nanoseconds.
+XRhold enable_b hold_gate GND sky130_fd_pr__res_high_po w=0.69 l=847  $ about 400 kohm
+XChold hold_gate GND sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF, the hold waits about 0.4 us after EN falls
+XMholdrst hold_gate EN GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 1 pF in a few ns when EN rises
+XMhold ground_strong hold_gate GND GND sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=6.96 as=6.96 pd=49.74 ps=49.74 nf=4  $ matched to the output pull-down, so each plate sees about 50 ohm while EN is low
 
 * full-drive flag for the regulator's enable
 XMfull1p full_b strong VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, isolates the footer's gate net

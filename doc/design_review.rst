@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, and rows B1 to B8 were found while the circuit was built.
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B8 were found while the circuit was built, and rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn).
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - B5
      - With the replica a tenth of the pass device, the parked pass device carried up to 90 uA before the core was enabled, because the amplifier's output-stage imbalance flows into the replica, and VREG rose to 0.66 V ahead of the soft start.
      - minor
-     - The replica is the pass device's own size. That did not remove the leak: VREG still reaches 0.60 V to 0.76 V before the core's enable sets, because the Miller capacitor couples the rising pass gate into the parked output stage. Clamping the first-stage output to ground instead removes it but raises a top plate's forward bias to 0.31 V at fast. Still open, listed on the pending list (the note "Slow start and overshoot of the regulator core").
-     - Own row ``startup_peak`` and the pump bench; hand-run copies of the re-enable bench for the figures.
+     - The replica is the pass device's own size, which left VREG at 0.60 V to 0.76 V when the core's enable set. Now the pass gate is held at VPUMP until the VPUMP detector trips, the amplifier's second stage and bias are off while the core waits, and the core waits for the pump's full drive, so VREG is at most 0.2 V when the core starts (the note "Slow start and overshoot of the regulator core").
+     - Own row ``pass_hold`` (pump bench, 0 and 100 uA, every corner) and the README's ports section.
    * - B6
      - While EN is low the clock stops with both plates low, so both transfer PMOS conduct from VPUMP back into the flying capacitors and VPUMP bleeds to about VDD plus a threshold.
      - minor
@@ -95,5 +95,40 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - B8
      - Emptying VPUMP pulls amplifier nodes under ground by up to 0.73 V for up to 1.4 us of each EN-low pulse, forward-biasing small NMOS drains to the substrate (about 20 pC, an estimate).
      - minor
-     - Not fixed: a clamp from VDD needs a VDD-level input on the amplifier. Listed on the pending list.
-     - Hand-run copies of the re-enable bench saving every node (the note "Overshoot after a re-enable").
+     - Fixed with the VDD-level disable DISV (row L6).
+     - Own row ``powerdown_low``.
+   * - L1
+     - With ripple injected at the VPUMP node, the rejection from VPUMP to VREG falls to 6 dB to 11 dB between 100 kHz and 3 MHz, so VDD noise in that band reaches VREG almost unattenuated.
+     - major, after the specification
+     - None yet. The remedy changes the amplifier's output stage or adds a feed-forward path, and so the drawn core, and comes after the whole specification is built, with its own review. The loop bench prints the rejection at 10 kHz, 100 kHz and 1 MHz and its minimum from 1 kHz to 30 MHz. On the extracted core the minimum is 6.4 dB to 10.5 dB, at 180 kHz to 3 MHz (loop bench at the three corners, 2026-12-25).
+     - Stretch row ``psr_min_stretch`` (loop bench, 0 and 100 uA, every corner), which gates nothing.
+   * - L2
+     - At the crossings a top plate rises 0.304 V over its well after a 2 us EN-low pulse (ff, 1.71 V, 85 C, res low, cap high), and 0.323 V in the doubler bench (ss, 1.71 V, 85 C).
+     - major
+     - The core's enable waits for the clock generator's full drive (FULL) as well as for the VPUMP detector, so the soft start never loads the pump in its soft drive, and a switch under the clock generator's pull-downs holds both bottom plates near ground from 0.4 us after EN falls (the note "Plate hold while EN is low"). The top plate's forward bias is now 0.265 V after the EN-low pulse at ff, 1.71 V, 85 C (re-enable bench on the extracted core, ``signoff sim signoff/jars.toml reenable --corner fast --at vdd=1.71``, 2026-12-25) and 0.250 V in the doubler bench at ss, 1.71 V, 85 C (``signoff sim signoff/jars.toml doubler --corner slow --at temp=85``, 2026-12-25).
+     - Own rows ``plate_bias_reenable_low_supply`` and ``plate_bias_doubler_hot``, and ``make crossings`` (runs/crossings-*.log).
+   * - L3
+     - An overload that pulls VREG slowly through the power-good threshold made PG fall and rise twice within 70 ns, while VPUMP sagged with its ripple.
+     - major
+     - The comparator's VPUMP-low gate had no hysteresis, so the ripple crossed its trip on every cycle. It now has hysteresis and a ripple filter (the note on the power-good comparator's VPUMP gate). The comparator's falling trip still drops with the rate at which VREG falls (2.478 V at 100 mV/us at fast); no row covers that.
+     - Own rows ``pg_edges_crossing``, ``pg_edges_sag``, ``pg_edges_overload``, ``pg_gate_close`` and ``pg_gate_open`` (power-good benches, every corner).
+   * - L4
+     - No row held the power-good comparator's trip, so a change could move the 92% trip without failing CI.
+     - minor
+     - The power-good benches joined the project's configuration.
+     - Own rows ``pg_trip_rise``, ``pg_hysteresis``, ``pg_vpump_low``, ``pg_en_low`` and ``pg_trip_mismatch`` (30 samples, 3 sigma).
+   * - L5
+     - Once regcore is drawn, every bench simulates its extraction, so a planted fault that patches the schematic alone either breaks LVS or leaves the extracted circuit whole.
+     - major
+     - The Miller fault patches the amplifier's schematic and the layout script alike and rebuilds the layout, so the extracted core loses the nulling resistor too. The divider-tap fault belongs to the real-number model, which is not built yet.
+     - Fault ``miller_resistor_short`` in both configurations (fails ``pm``); the divider-tap fault is listed on the pending list.
+   * - L6
+     - Emptying VPUMP drags the amplifier's low nodes to -0.73 V at slow, about 20 pC into the substrate per EN-low pulse, and the clamps that could stop it are driven from VPUMP, which has collapsed.
+     - major
+     - regctl gives regcore DISV, a disable at VDD level, which drives NMOS clamps on n1, nd, nz and the tail while EN is low, and an n-well ring on VDD surrounds the amplifier's NMOS in the layout. The lowest core node is now -0.18 V to -0.22 V (FB, a poly node with no junction), and the nodes with n+ drains stay above -0.03 V (the note "Core nodes under ground while VPUMP is emptied").
+     - Own row ``powerdown_low`` (re-enable bench, every corner).
+   * - L7
+     - If EN and PG share one synchroniser, cutting it to one flop moves both edges and leaves the count unchanged.
+     - minor
+     - Belongs to the test-mode logic, which is not built yet: the fault is planted on PG's synchroniser alone and the logic bench checks exact counts.
+     - Listed on the pending list (fault-one-flop-sync).
