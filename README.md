@@ -64,7 +64,7 @@ Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec
 
 ## Commands
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Python 3 and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Python 3 and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -74,6 +74,9 @@ You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Python 3 and the sign-o
 | `make size-ea-full` | The same search with every corner simulated for every candidate, for the count comparison |
 | `make check-ea` | The committed sizes at all 17 corners of the search, logged in `runs/check-ea.log` |
 | `make -j3 review` | The benches behind the design review's findings at the three sign-off corners, logged in `runs/review-*.log` |
+| `make layout` | Draws the regulator core with its Magic script into `build/layout` (.mag and .gds) |
+| `make layout-picture` | Writes the layout picture `doc/regcore-layout.png` from the drawn core |
+| `make crossings` | The short benches of every block at the five crossings of the specification's ranges, logged in `runs/crossings-*.log` with the supply current at each (`CROSSINGS_JOBS` sets the cores) |
 
 CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and runs `make test`.
 
@@ -93,9 +96,11 @@ EN must stay low for at least 2 us between enables, so that VREG and VPUMP disch
 
 ## Design
 
-The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for about 3 us, then through about 500 ohm for about 2 us, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up.
+The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for about 3 us, then through about 500 ohm for about 2 us, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up. From about 0.4 us after EN falls, a switch under the output pull-downs holds both bottom plates near ground, so a top plate that charges from VDD cannot lift its bottom plate and outrun its well.
 
 The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's trip (VDD + 0.87 V to 1.27 V over the 17 corners of the search on the schematic, the run record "VPUMP detector trip over the 17 search corners") and the clock generator reports full plate drive (FULL), and it clears when EN falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises through an RC soft start. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
+
+The power-good comparator compares PGTAP with VREF through a PMOS pair with a cross-coupled load, which sets its hysteresis. Its VPUMP-low gate holds PG low while VPUMP is too low for that decision: a divider of VPUMP feeds a small comparator against VREF that runs from VDD, so the gate works with VPUMP at zero and its trip does not follow VDD.
 
 The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
 
@@ -117,9 +122,11 @@ The corner-based search needed 2.6 times fewer corner simulations than the full-
 | `xschem/` | Block symbols, the top-level schematic `jars.sch`, and the script that writes its netlist |
 | `benches/` | ngspice testbenches |
 | `sizing/` | The corner-based search, its measurements and the amplifier's problem |
+| `layout/` | The Magic script that draws the regulator core |
+| `scripts/` | The crossings run |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `runs/` | Logs of runs too long for CI |
-| `doc/` | The design review table and notes on design failures |
+| `doc/` | The design review table, the layout picture and its script, and notes on design failures |
 | `tests/` | pytest tests and planted faults |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.
