@@ -110,8 +110,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - L3
      - An overload that pulls VREG slowly through the power-good threshold made PG fall and rise twice within 70 ns, while VPUMP sagged with its ripple.
      - major
-     - The comparator's VPUMP-low gate had no hysteresis, so the ripple crossed its trip on every cycle. It now has hysteresis and a ripple filter (the note on the power-good comparator's VPUMP gate). The comparator's falling trip still drops with the rate at which VREG falls (2.478 V at 100 mV/us at fast); no row covers that.
-     - Own rows ``pg_edges_crossing``, ``pg_edges_sag``, ``pg_edges_overload``, ``pg_gate_close`` and ``pg_gate_open`` (power-good benches, every corner).
+     - The comparator's VPUMP-low gate had no hysteresis, so the ripple crossed its trip on every cycle. It now has hysteresis and a ripple filter. At the crossings its trip, VDD plus a PMOS threshold, still moved 0.45 V and missed both gate rows, so the gate became a comparator of divided VPUMP against VREF that runs from VDD, closing at 2.76 V to 2.78 V and opening at 2.86 V to 2.88 V over the three corners and five crossings (the note "VPUMP-low gate of the power-good comparator"). The comparator's falling trip still drops with the rate at which VREG falls (2.478 V at 100 mV/us at fast); no row covers that.
+     - Own rows ``pg_edges_crossing``, ``pg_edges_sag``, ``pg_edges_overload``, ``pg_gate_close`` and ``pg_gate_open`` (power-good benches, every corner), and ``pg_gate_close_hot``, ``pg_gate_close_low_supply`` and ``pg_gate_open_cold`` at the crossings.
    * - L4
      - No row held the power-good comparator's trip, so a change could move the 92% trip without failing CI.
      - minor
