@@ -21,7 +21,7 @@ The supply currents carry about 30 uA of numerical scatter each (the note "Suppl
 
 ## Misses of earlier runs, mended
 
-Earlier runs of the same command on the day found these misses, each mended and kept as an own row at the sign-off corner that matches the crossing:
+The last design review (L2) and earlier runs of the same command found these misses, each mended and kept as an own row at the sign-off corner that matches the crossing:
 
 | Miss | Crossing | Fix | Own row |
 |---|---|---|---|
