@@ -80,7 +80,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - B5
      - With the replica a tenth of the pass device, the parked pass device carried up to 90 uA before the core was enabled, because the amplifier's output-stage imbalance flows into the replica, and VREG rose to 0.66 V ahead of the soft start.
      - minor
-     - The replica is the pass device's own size, which left VREG at 0.60 V to 0.76 V when the core's enable set. Now the pass gate is held at VPUMP until the VPUMP detector trips, the amplifier's second stage and bias are off while the core waits, and the core waits for the pump's full drive, so VREG is at most 0.2 V when the core starts (the note "Slow start and overshoot of the regulator core").
+     - The replica is the pass device's own size, which left VREG at 0.60 V to 0.76 V when the core's enable set. Now the pass gate is held at VPUMP until the VPUMP detector trips, the amplifier's second stage and bias are off while the core waits, and the core waits for the pump's full drive, so VREG is at most 0.204 V when the core starts (the sign-off run with the extracted core, 2026-12-25; the note "Slow start and overshoot of the regulator core").
      - Own row ``pass_hold`` (pump bench, 0 and 100 uA, every corner) and the README's ports section.
    * - B6
      - While EN is low the clock stops with both plates low, so both transfer PMOS conduct from VPUMP back into the flying capacitors and VPUMP bleeds to about VDD plus a threshold.
@@ -125,7 +125,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - L6
      - Emptying VPUMP drags the amplifier's low nodes to -0.73 V at slow, about 20 pC into the substrate per EN-low pulse, and the clamps that could stop it are driven from VPUMP, which has collapsed.
      - major
-     - regctl gives regcore DISV, a disable at VDD level, which drives NMOS clamps on n1, nd, nz and the tail while EN is low, and an n-well ring on VDD surrounds the amplifier's NMOS in the layout. The lowest core node is now -0.18 V to -0.22 V (FB, a poly node with no junction), and the nodes with n+ drains stay above -0.03 V (the note "Core nodes under ground while VPUMP is emptied").
+     - regctl gives regcore DISV, a disable at VDD level, which drives NMOS clamps on n1, nd, nz and the tail while EN is low, and an n-well ring on VDD surrounds the amplifier's NMOS in the layout. The lowest core node is now -0.20 V to -0.23 V over the three corners (FB, a poly node with no junction, in the sign-off run with the extracted core, 2026-12-25), and the nodes with n+ drains stay above -0.03 V (the note "Core nodes under ground while VPUMP is emptied"). At the crossing of ff, 1.89 V, 85 C, res high and cap low, FB reaches -0.304 V while the nodes with n+ drains stay above -0.07 V, listed on the pending list (runs/crossings-ff_1v89_hot_reshigh.log).
      - Own row ``powerdown_low`` (re-enable bench, every corner).
    * - L7
      - If EN and PG share one synchroniser, cutting it to one flop moves both edges and leaves the count unchanged.

@@ -24,43 +24,61 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 ## Results
 
-Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec table of that run, which the run record "Sign-off run, 2026-12-25" keeps. Every measured figure is from the schematic: no layout is drawn or extracted yet, so the rows that the specification sets on the extracted core are judged here on the schematic. The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list.
+Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec table of that run, which the run record "Sign-off run with the extracted core, 2026-12-25" keeps. The regulator core is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction, with the other blocks as schematics: those rows say "extracted core". The doubler and power-good rows come from benches with no regulator core and say "schematic". The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list. The no-load supply current carries about 30 uA of numerical scatter at the pump bench's step (the note "Supply current of the pump bench at a 0.5 ns step"). `signoff run signoff/regcore.toml` on the same design ended SIGNOFF PASS, with DRC, LVS and the phase margin on the extracted core.
 
 | Row | Limit | Worst | Unit | Where | Range | Run | From |
 |---|---|---|---|---|---|---|---|
-| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | signoff run, 2026-12-25 | schematic |
-| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8002 | V | slow iload=0.0001 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
-| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.8185 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7839 to 2.8185 | signoff run, 2026-12-25 | schematic |
-| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | signoff run, 2026-12-25 | schematic |
-| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 61.109 | deg | fast iload=0.0 | 61.109 to 84.856 | signoff run, 2026-12-25 | schematic |
-| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 8.7195 to 8.7195 | signoff run, 2026-12-25 | schematic |
-| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 8.7195 | us | slow iload=0.0001 | 7.4003 to 8.7195 | signoff run, 2026-12-25 | schematic |
-| No-load supply current from VDD, typical; transistors | at most 300 | 203.02 | uA | typical iload=0.0 | 203.02 to 203.02 | signoff run, 2026-12-25 | schematic |
-| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | signoff run, 2026-12-25 (no bench yet) | not measured |
-| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.49 | mV | slow iload=0.0001 | 0.045 to 0.49 | signoff run, 2026-12-25 | schematic |
-| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 89.801 | uV | fast iload=0.0001 | 78.561 to 89.801 | signoff run, 2026-12-25 | schematic |
-| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8006 | V | slow iload=0.0001 | 2.8001 to 2.8006 | signoff run, 2026-12-25 | schematic |
-| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 34.448 | dB | slow iload=0.0001 | 34.448 to 41.94 | signoff run, 2026-12-25 | schematic |
-| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 51.551 | dB | slow iload=0.0001 | 51.551 to 56.083 | signoff run, 2026-12-25 | schematic |
-| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2388 | V | slow | 3.2388 to 3.6278 | signoff run, 2026-12-25 | schematic |
-| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.162 | ns | slow | 0.138 to 0.162 | signoff run, 2026-12-25 | schematic |
-| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26344 | V | fast iload=0.0 | 0.23034 to 0.26344 | signoff run, 2026-12-25 | schematic |
-| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27944 | V | typical iload=0.0 | 0.23296 to 0.27944 | signoff run, 2026-12-25 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.069678 | V | typical iload=0.0001 | 0.044919 to 0.069678 | signoff run, 2026-12-25 | schematic |
-| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.083242 | V | slow iload=0.0 | 0.069703 to 0.083242 | signoff run, 2026-12-25 | schematic |
-| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2799 | V | slow iload=0.0 | 1.2799 to 1.7133 | signoff run, 2026-12-25 | schematic |
-| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017412 | V | fast iload=0.0 | 0.0057446 to 0.017412 | signoff run, 2026-12-25 | schematic |
-| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 3.5788 | us | fast iload=0.0 | 3.5788 to 6.3761 | signoff run, 2026-12-25 | schematic |
-| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.062771 | V | fast iload=0.0 | 0.024293 to 0.062771 | signoff run, 2026-12-25 | schematic |
-| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.8002 | V | fast iload=0.0 | 2.8 to 2.8002 | signoff run, 2026-12-25 | schematic |
-| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.018545 | V | slow iload=0.0 | -0.045331 to -0.018545 | signoff run, 2026-12-25 | schematic |
+| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | fast iload=0.0001 | 2.8001 to 2.8001 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8006 | V | fast iload=0.0 | 2.8001 to 2.8006 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7755 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7755 to 2.8213 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 57.749 | deg | slow iload=0.0001 | 57.749 to 83.278 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 10.231 | us | slow iload=0.0001 | 10.231 to 10.231 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 10.418 | us | typical iload=0.0001 | 10.231 to 10.418 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| No-load supply current from VDD, typical; transistors | at most 300 | 177.34 | uA | typical iload=0.0 | 177.34 to 177.34 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 88.314 | uV | fast iload=0.0001 | 77.229 to 88.314 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8009 | V | fast iload=0.0 | 2.8001 to 2.8009 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 36.489 | dB | slow iload=0.0001 | 36.489 to 43.639 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 53.743 | dB | slow iload=0.0001 | 53.743 to 58.181 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2391 | V | slow | 3.2391 to 3.6279 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.158 | ns | slow | 0.138 to 0.158 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26707 | V | fast iload=0.0 | 0.23212 to 0.26707 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27098 | V | fast iload=0.0 | 0.23423 to 0.27098 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.070919 to 0.11357 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.072335 to 0.11357 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2866 | V | slow iload=0.0 | 1.2866 to 1.6387 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017548 | V | fast iload=0.0 | 0.0058026 to 0.017548 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 8.372 | us | fast iload=0.0 | 8.372 to 8.5077 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.072472 | V | fast iload=0.0 | 0.032904 to 0.072472 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.7996 | V | slow iload=0.0 | 2.7992 to 2.7996 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.026966 | V | slow iload=0.0 | -0.054794 to -0.026966 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Lowest voltage of a regulator-core node while VPUMP is emptied during a 2 us EN-low pulse (review L6) | at least -0.3 | -0.23021 | V | slow iload=0.0 | -0.23021 to -0.19904 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Output when the core's enable sets after a start from discharged, the parked pass device's leak | at most 0.3 | 0.20428 | V | fast iload=0.0 | 0.00080417 to 0.20428 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Least rejection of VPUMP from 1 kHz to 30 MHz, injected at the VPUMP node, stretch (review L1) | at least 20 | 6.3689 | dB | fast iload=0.0 | 6.3689 to 10.487 | sign-off run with the extracted core, 2026-12-25 | extracted core, missed (stretch) |
+| Largest forward bias of a top plate over its well in the doubler testbench, discharged start and a 2 us EN-low pulse, slow corner at 85 C | at most 0.3 | 0.25034 | V | slow temp=85 | 0.25034 to 0.25034 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse, fast corner at 1.71 V | at most 0.3 | 0.26497 | V | fast iload=0.0 vdd=1.71 | 0.26497 to 0.26497 | sign-off run with the extracted core, 2026-12-25 | extracted core |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, slow corner at 85 C | at least 2.6 | 2.7709 | V | slow temp=85 | 2.7709 to 2.7709 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, fast corner at 1.71 V | at least 2.6 | 2.781 | V | fast vdd=1.71 | 2.781 to 2.781 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Mean VPUMP at which the VPUMP-low gate releases PG, fast corner at -40 C | at most 3.1 | 2.8719 | V | fast temp=-40 | 2.8719 to 2.8719 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, tap swept at 4 mV/us with 80 mV of VPUMP ripple | at least 2.546, at most 2.624 | 2.5877 | V | typical | 2.5844 to 2.5877 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Power-good hysteresis on VREG, 1% to 4% of 2.8 V | at least 28, at most 112 | 49.81 | mV | slow | 49.81 to 53.013 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Highest PG while VPUMP ramps up to 2.6 V, where the comparator cannot decide yet, tap above the trip | at most 0.1 | 0.0091569 | V | slow | 0.0079177 to 0.0091569 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Highest PG while EN is low, tap above the trip | at most 0.1 | 0.00078762 | V | typical | 0.00032622 to 0.00078762 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| PG edges while the tap crosses the trip slowly down and back up, with 80 mV of VPUMP ripple (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| PG edges while VPUMP sags at 25 mV/us through the VPUMP-low gate and back, with 80 mV of ripple, tap above the trip (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| PG edges while VPUMP sags through the gate with VREG 0.2 V below it, as under an overload (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, above the 2.6 V that the comparator needs | at least 2.6 | 2.7622 | V | slow | 2.7622 to 2.7835 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Mean VPUMP at which the VPUMP-low gate releases PG, below the lowest VPUMP at 145 uA (3.13 V, review R2) | at most 3.1 | 2.882 | V | fast | 2.8609 to 2.882 | sign-off run with the extracted core, 2026-12-25 | schematic |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, mismatch mean +-3 sigma | at least 2.546, at most 2.624 | 2.6107 | V | typical, 3sigma of 30 samples | 2.5611 to 2.6107 | sign-off run with the extracted core, 2026-12-25 | schematic |
 
 ## Commands
 
@@ -92,7 +110,7 @@ CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of the user's decoupling |
 | PG | output | VDD | power-good, high above 92% of 2.8 V |
 
-EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0005 V to 0.196 V over the sign-off corners on the schematic; own row `pass_hold`). The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
+EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0008 V to 0.204 V over the sign-off corners with the extracted core, in the sign-off run with the extracted core of 2026-12-25; own row `pass_hold`). The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
 
 ## Design
 
