@@ -87,6 +87,32 @@ proc mos {name type x y w l {nf 1}} {
     place $name $x $y
 }
 
+# Generate a row of nx high-resistance poly units centred on x y, no guard ring
+proc resistor_row {width name x y l nx} {
+    set device sky130_fd_pr__res_high_po_$width
+    set params [sky130::${device}_defaults]
+    dict set params l $l
+    dict set params nx $nx
+    dict set params guard 0
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    place $name $x $y
+}
+
+# Centre of the metal joining the heads of a unit of length l at y, above (1) or below (-1)
+proc head_y {y l side} { return [expr {$y + $side * (($l - 0.16) / 2.0 + 1.1)}] }
+
+# Join the heads of a resistor row in series from unit from to unit to, alternating bottom and top
+proc zigzag {unit from to top_first top bottom} {
+    set step [expr {$to > $from ? 1 : -1}]
+    set n 0
+    for {set i $from} {$i != $to} {incr i $step} {
+        if {($n + $top_first) % 2} { set y $top } else { set y $bottom }
+        fill m1 [$unit $i] [expr {$y-0.7}] [$unit [expr {$i+$step}]] [expr {$y+0.7}]
+        incr n
+    }
+}
+
 # The generators put a gate pad this far past the end of the channel
 set pad(pfet) 0.205
 set pad(nfet) 0.16
@@ -182,24 +208,14 @@ set rz_nz 44.5
 set divider_x 31.0
 set divider_y 32.0
 set unit_l 42.15
-set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
-dict set params l $unit_l
-dict set params nx 30
-dict set params guard 0
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 XRDIV {*}$params
-place XRDIV $divider_x $divider_y
+resistor_row 1p41 XRDIV $divider_x $divider_y $unit_l 30
 
 proc unit_x {i} { return [expr {$::divider_x + ($i - 14.5) * 1.89}] }
-set head_top [expr {$divider_y + ($unit_l - 0.16) / 2.0 + 1.1}]
-set head_bottom [expr {$divider_y - ($unit_l - 0.16) / 2.0 - 1.1}]
+set head_top [head_y $divider_y $unit_l 1]
+set head_bottom [head_y $divider_y $unit_l -1]
 
-# Join unit k (index 29-k) to unit k+1, at the top for odd k; k 0 is the east dummy
-for {set k 0} {$k <= 27} {incr k} {
-    set i [expr {29 - $k}]
-    if {$k % 2} { set y $head_top } else { set y $head_bottom }
-    fill m1 [unit_x $i] [expr {$y-0.7}] [unit_x [expr {$i-1}]] [expr {$y+0.7}]
-}
+# Join unit 29, the east dummy, to unit 28 and so on down to unit 1, bottom first
+zigzag unit_x 29 1 0 $head_top $head_bottom
 
 # Tie both heads of each dummy together, outside the row
 foreach {i side} {29 1 0 -1} {
@@ -213,21 +229,12 @@ foreach {i side} {29 1 0 -1} {
 set rz_x 140.0
 set rz_y 51.5
 set rz_l 9.47
-set params [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
-dict set params l $rz_l
-dict set params nx 16
-dict set params guard 0
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 XRZ {*}$params
-place XRZ $rz_x $rz_y
+resistor_row 0p69 XRZ $rz_x $rz_y $rz_l 16
 
 proc rz_x {i} { return [expr {$::rz_x + ($i - 7.5) * 1.17}] }
-set rz_top [expr {$rz_y + ($rz_l - 0.16) / 2.0 + 1.1}]
-set rz_bottom [expr {$rz_y - ($rz_l - 0.16) / 2.0 - 1.1}]
-for {set k 1} {$k <= 15} {incr k} {
-    if {$k % 2} { set y $rz_top } else { set y $rz_bottom }
-    fill m1 [rz_x [expr {$k-1}]] [expr {$y-0.7}] [rz_x $k] [expr {$y+0.7}]
-}
+set rz_top [head_y $rz_y $rz_l 1]
+set rz_bottom [head_y $rz_y $rz_l -1]
+zigzag rz_x 0 15 1 $rz_top $rz_bottom
 
 # PMOS well on VPUMP with its n+ ring, and a tap strip through the channel so that every p+ diffusion is within 15 um of a tap
 set yp1 42.3

@@ -16,3 +16,7 @@ Two cuts were needed. The first clamped n1, nd and the bias node, and left the c
 | committed, any node (FB) | -0.21 | -0.21 | -0.18 |
 
 The committed figures are `powerdown_low_v` of the re-enable testbench (`signoff sim signoff/jars.toml reenable --corner typical`, then `slow,fast`, on 2026-12-25, schematic), now held by the own row `powerdown_low`. The lowest node is FB, which the feed-forward capacitor pulls down while VREG is emptied. FB and PGTAP are poly resistor nodes that only drive gates, so they have no junction to the substrate. The amplifier nodes with n+ drains stay above -0.02 V.
+
+## At the crossings
+
+On the extracted core the lowest node is -0.20 V to -0.23 V at the three corners (the sign-off run with the extracted core, 2026-12-25). At the crossing of ff, 1.89 V, 85 C with res high and cap low, FB reaches -0.304 V, 4 mV past the row's -0.3 V, while the nodes with n+ drains stay above -0.07 V (`make crossings`, runs/crossings-ff_1v89_hot_reshigh.log). Res high raises the divider's resistance, so FB follows the feed-forward capacitor's pull further before the divider brings it back. No fix is made, because FB has no junction to inject into the substrate and a clamp would put a junction on the regulation node and change the drawn core. The case is on the pending list.
