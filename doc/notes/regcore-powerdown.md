@@ -19,4 +19,4 @@ The committed figures are `powerdown_low_v` of the re-enable testbench (`signoff
 
 ## At the crossings
 
-On the extracted core the lowest node is -0.20 V to -0.23 V at the three corners (the sign-off run with the extracted core, 2026-12-25). At the crossing of ff, 1.89 V, 85 C with res high and cap low, FB reaches -0.304 V, 4 mV past the row's -0.3 V, while the nodes with n+ drains stay above -0.07 V (`make crossings`, runs/crossings-ff_1v89_hot_reshigh.log). Res high raises the divider's resistance, so FB follows the feed-forward capacitor's pull further before the divider brings it back. No fix is made, because FB has no junction to inject into the substrate and a clamp would put a junction on the regulation node and change the drawn core. The case is on the pending list.
+On the extracted core the lowest node is -0.20 V to -0.23 V at the three corners (the sign-off run with the extracted core, 2026-12-25). At the crossing of ff, 1.89 V, 85 C with res high and cap low, FB reaches -0.304 V, 4 mV past the row's -0.3 V, while the nodes with n+ drains stay above -0.07 V (`make crossings`, runs/crossings-ff_1v89_hot_reshigh.log). Why this crossing goes 0.07 V lower than the fast corner was not examined further. No fix is made, because FB has no junction to inject into the substrate and a clamp would put a junction on the regulation node and change the drawn core. The case is on the pending list.
