@@ -9,13 +9,22 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist venv sim test pytest signoff size-ea size-ea-full check-ea review clean
 
-all: netlist layout
+all: netlist layout cosim
 
 # Top-level netlist from the xschem schematic
 netlist: build/xschem/jars.spice
 
 build/xschem/jars.spice: xschem/jars.sch $(wildcard xschem/*.sym) xschem/netlist.sh
 	bash xschem/netlist.sh
+
+# Test mode compiled for co-simulation in ngspice; the wrapper goes first so that its timescale carries into the logic
+COSIM_VVP := build/cosim/testmode.vvp
+.PHONY: cosim
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/cosim_top.sv rtl/testmode.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s cosim_top -o $@ benches/cosim_top.sv rtl/testmode.sv
 
 # Python packages from PyPI, in a folder of the build
 venv: $(VENV)/.done
@@ -83,6 +92,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/regcore.tcl </dev/null
 	test -s build/layout/regcore.gds && test -s build/layout/regcore.mag
+
+# The datasheet's curves, from the last sign-off run of signoff/jars.toml
+.PHONY: plots
+plots: venv
+	$(VPY) -m pip install --quiet -r doc/requirements.txt
+	$(VPY) doc/plots.py --spec build/signoff/jars/spec --out doc
 
 # The committed picture of the layout
 layout-picture: layout

@@ -44,6 +44,9 @@ let r = z1/z2
 let t = (k-r)/(1+r)
 let tdb = db(t)
 let tph = cph(t)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat tdb tph
 meas ac ugf when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf
 meas ac dc_gain_db find tdb at=10
@@ -66,6 +69,7 @@ alter @vpump[dc] = vpdc
 alter rpump = 1m
 ac dec 40 1k 30meg
 let psr = -db(v(vreg))
+wrdata psr.dat psr
 meas ac psr_10m find psr at=10meg
 meas ac psr_20m find psr at=20meg
 echo "psr_10m_db = $&psr_10m"

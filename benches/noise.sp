@@ -32,6 +32,9 @@ setplot noise2
 let nuv = onoise_total*1e6
 echo "noise_uv = $&nuv"
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 * spectrum points 0 and 40 are 1 kHz and 100 kHz
 let d1 = onoise_spectrum[0]*1e9
 let d2 = onoise_spectrum[40]*1e9

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B8 were found while the circuit was built, and rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn).
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B9 were found while the circuit was built, and rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn).
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,13 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - R6
      - Wiring a common-centroid input pair straight keeps every unit's nets, so a planted layout fault of that kind passes LVS.
      - major
-     - The planted layout fault lands one input-pair unit's gate strap on the other input. The layout is not drawn yet, so the fault is not in place.
-     - Not built yet; listed in signoff/pending.
+     - The planted layout fault lands one input-pair unit's gate strap on the other input, which changes the drawn connectivity.
+     - Fault ``gate_strap`` in the regulator core's configuration, which fails ``lvs``.
    * - R7
      - With PG stuck low the test mode gives no verdict, and the count error can reach 2.98 cycles.
      - minor
-     - EN passes the same two-flop depth as PG, DONE rises on PG or at saturation, and PASS needs PG. The test-mode logic is not built yet.
-     - Not built yet; listed in signoff/pending.
+     - EN passes the same two-flop depth as PG, DONE rises on PG or at saturation, PASS needs PG, and the count (1023 when saturated) is shifted out. The count is the number of rising clock edges from the first after EN to the first after PG, so it lies within one cycle of the power-good time. In the co-simulation the error is 0.38 to 0.64 cycles over three starts at each of the three corners (cosim bench, whole circuit with the extracted core, sign-off run of 2026-12-25, the run record "Sign-off run of the complete design, 2026-12-25").
+     - Locked rows ``testmode_count`` (cosim bench, EN at 1.000 us, then re-enables after 2 us EN-low pulses ending 30 ns and 70 ns after a clock edge, every corner) and ``logic_bench`` (logic bench: PG held low with WIN_HI = 1023, PG at counts 1022, 1023 and 1024, EN at three phases, a re-enable after 2 us, windows that pass and fail, TEST low).
    * - S1
      - With the deep n-well under the precharge pair on VPUMP, its junction to the p-well on VDD is forward-biased at every power-up and charges the reservoir through a vertical PNP into the substrate.
      - major
@@ -55,8 +55,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - S2
      - After a short EN-low pulse the 200 pF output keeps most of its charge, so power-good rises within a few clocks of the second enable and a good die fails its test count.
      - major
-     - An NMOS driven from VDD discharges VREG while EN is low, without needing VPUMP. EN must stay low for at least 2 us between enables. A re-enable case belongs in the co-simulation, which is not built yet.
-     - Own rows ``reenable_discharge`` and ``reenable_pg`` (re-enable bench, every corner); the co-simulation case is listed in signoff/pending.
+     - An NMOS driven from VDD discharges VREG while EN is low, without needing VPUMP. EN must stay low for at least 2 us between enables.
+     - Own rows ``reenable_discharge`` and ``reenable_pg`` (re-enable bench, every corner), and the second and third starts of the cosim bench, each after a 2 us EN-low pulse, whose counts agree with the first.
    * - B1
      - At re-enable PG pulsed high for 190 ns with VREG at 14 mV, because the comparator's bias was switched off with EN and kept a stale decision.
      - major
@@ -97,6 +97,11 @@ The plan was reviewed before any design work, and a second reading of the plan f
      - minor
      - Fixed with the VDD-level disable DISV (row L6).
      - Own row ``powerdown_low``.
+   * - B9
+     - During the soft start PGTAP leads its share of VREG by about 60 mV, because the feed-forward capacitor across the divider's upper section couples the ramp into it, so PG rises with VREG at 2.541 V, about 0.2 us before VREG reaches the 2.585 V trip (model bench, transistor run at typical and 100 uA, sign-off run of the complete design, 2026-12-25).
+     - minor
+     - None: PG still rises within 2% of the trip and only while VREG rises at the soft start's rate, and the trip holds for slow changes. The datasheet states it.
+     - Own rows ``pg_trip_rise`` and ``pg_hysteresis`` (slow changes of the tap), and the test mode's count window.
    * - L1
      - With ripple injected at the VPUMP node, the rejection from VPUMP to VREG falls to 6 dB to 11 dB between 100 kHz and 3 MHz, so VDD noise in that band reaches VREG almost unattenuated.
      - major, after the specification
@@ -120,8 +125,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - L5
      - Once regcore is drawn, every bench simulates its extraction, so a planted fault that patches the schematic alone either breaks LVS or leaves the extracted circuit whole.
      - major
-     - The Miller fault patches the amplifier's schematic and the layout script alike and rebuilds the layout, so the extracted core loses the nulling resistor too. The divider-tap fault belongs to the real-number model, which is not built yet.
-     - Fault ``miller_resistor_short`` in both configurations (fails ``pm``); the divider-tap fault is listed on the pending list.
+     - The Miller fault patches the amplifier's schematic and the layout script alike and rebuilds the layout, so the extracted core loses the nulling resistor too. The divider-tap fault moves FB one unit lower in the schematic and in the layout script, and the model bench takes the regulator's gain and offset from operating points of the extracted core, so the model's output moves to about 3.05 V.
+     - Fault ``miller_resistor_short`` in both configurations (fails ``pm``), and fault ``divider_tap`` (fails the own row ``model_vout`` on the model bench).
    * - L6
      - Emptying VPUMP drags the amplifier's low nodes to -0.73 V at slow, about 20 pC into the substrate per EN-low pulse, and the clamps that could stop it are driven from VPUMP, which has collapsed.
      - major
@@ -130,5 +135,5 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - L7
      - If EN and PG share one synchroniser, cutting it to one flop moves both edges and leaves the count unchanged.
      - minor
-     - Belongs to the test-mode logic, which is not built yet: the fault is planted on PG's synchroniser alone and the logic bench checks exact counts.
-     - Listed on the pending list (fault-one-flop-sync).
+     - The fault is planted on PG's synchroniser alone, and the logic bench checks exact counts with PG placed at stated phases of the clock (25, 50 and 75 ns after a rising edge around the model, 40 ns from the bench's own PG). Under the fault every count stopped by PG reads one less.
+     - Fault ``pg_one_flop`` (fails ``logic_bench``).

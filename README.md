@@ -24,68 +24,72 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 ## Results
 
-Figures from `signoff run signoff/jars.toml` on 2026-12-25, copied from the spec table of that run, which the run record "Sign-off run with the extracted core, 2026-12-25" keeps. The regulator core is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction, with the other blocks as schematics: those rows say "extracted core". The doubler and power-good rows come from benches with no regulator core and say "schematic". The run ended SIGNOFF OPEN: the rows not measured belong to the test-mode logic and the model, which are not built yet and stand on the pending list. The no-load supply current carries about 30 uA of numerical scatter at the pump bench's step (the note "Supply current of the pump bench at a 0.5 ns step"). `signoff run signoff/regcore.toml` on the same design ended SIGNOFF PASS, with DRC, LVS and the phase margin on the extracted core.
+Figures from `signoff run signoff/jars.toml` on 2026-12-25, which ended SIGNOFF PASS; the run record "Sign-off run of the complete design, 2026-12-25" keeps its spec table and printed output. The table below is written from that spec table by `doc/results_table.py`. The regulator core is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction with the other blocks as schematics: those rows say "extracted core". The doubler and power-good rows come from benches with no regulator core and say "schematic". The model rows compare the real-number model, whose parameters come from block runs at the same corner, with the whole circuit on transistors. The logic rows come from the RTL in Icarus and from the routed logic. The no-load supply current carries about 30 uA of numerical scatter at the pump bench's step (the note "Supply current of the pump bench at a 0.5 ns step"). `signoff run signoff/regcore.toml` on the same design ended SIGNOFF PASS, with DRC, LVS and the phase margin on the extracted core. The datasheet (`doc/datasheet.md`) shows the main curves.
 
-| Row | Limit | Worst | Unit | Where | Range | Run | From |
-|---|---|---|---|---|---|---|---|
-| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | fast iload=0.0001 | 2.8001 to 2.8001 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8006 | V | fast iload=0.0 | 2.8001 to 2.8006 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7755 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7755 to 2.8213 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 57.749 | deg | slow iload=0.0001 | 57.749 to 83.278 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 10.231 | us | slow iload=0.0001 | 10.231 to 10.231 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 10.418 | us | typical iload=0.0001 | 10.231 to 10.418 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| No-load supply current from VDD, typical; transistors | at most 300 | 177.34 | uA | typical iload=0.0 | 177.34 to 177.34 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 |  | cycles |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Real-number model output at 100 uA against the transistors | at most 15 |  | mV |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Routing and DRC violations of the routed test-mode logic | at most 0 |  |  |  |  | sign-off run with the extracted core, 2026-12-25 (no bench yet) | not measured |
-| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 88.314 | uV | fast iload=0.0001 | 77.229 to 88.314 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8009 | V | fast iload=0.0 | 2.8001 to 2.8009 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 36.489 | dB | slow iload=0.0001 | 36.489 to 43.639 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 53.743 | dB | slow iload=0.0001 | 53.743 to 58.181 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2391 | V | slow | 3.2391 to 3.6279 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.158 | ns | slow | 0.138 to 0.158 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26707 | V | fast iload=0.0 | 0.23212 to 0.26707 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27098 | V | fast iload=0.0 | 0.23423 to 0.27098 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.070919 to 0.11357 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.072335 to 0.11357 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2866 | V | slow iload=0.0 | 1.2866 to 1.6387 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017548 | V | fast iload=0.0 | 0.0058026 to 0.017548 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 8.372 | us | fast iload=0.0 | 8.372 to 8.5077 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.072472 | V | fast iload=0.0 | 0.032904 to 0.072472 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.7996 | V | slow iload=0.0 | 2.7992 to 2.7996 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.026966 | V | slow iload=0.0 | -0.054794 to -0.026966 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Lowest voltage of a regulator-core node while VPUMP is emptied during a 2 us EN-low pulse (review L6) | at least -0.3 | -0.23021 | V | slow iload=0.0 | -0.23021 to -0.19904 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Output when the core's enable sets after a start from discharged, the parked pass device's leak | at most 0.3 | 0.20428 | V | fast iload=0.0 | 0.00080417 to 0.20428 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Least rejection of VPUMP from 1 kHz to 30 MHz, injected at the VPUMP node, stretch (review L1) | at least 20 | 6.3689 | dB | fast iload=0.0 | 6.3689 to 10.487 | sign-off run with the extracted core, 2026-12-25 | extracted core, missed (stretch) |
-| Largest forward bias of a top plate over its well in the doubler testbench, discharged start and a 2 us EN-low pulse, slow corner at 85 C | at most 0.3 | 0.25034 | V | slow temp=85 | 0.25034 to 0.25034 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse, fast corner at 1.71 V | at most 0.3 | 0.26497 | V | fast iload=0.0 vdd=1.71 | 0.26497 to 0.26497 | sign-off run with the extracted core, 2026-12-25 | extracted core |
-| Mean VPUMP at which the VPUMP-low gate pulls PG low, slow corner at 85 C | at least 2.6 | 2.7709 | V | slow temp=85 | 2.7709 to 2.7709 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Mean VPUMP at which the VPUMP-low gate pulls PG low, fast corner at 1.71 V | at least 2.6 | 2.781 | V | fast vdd=1.71 | 2.781 to 2.781 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Mean VPUMP at which the VPUMP-low gate releases PG, fast corner at -40 C | at most 3.1 | 2.8719 | V | fast temp=-40 | 2.8719 to 2.8719 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Rising power-good trip on VREG, 2.585 V +-1.5%, tap swept at 4 mV/us with 80 mV of VPUMP ripple | at least 2.546, at most 2.624 | 2.5877 | V | typical | 2.5844 to 2.5877 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Power-good hysteresis on VREG, 1% to 4% of 2.8 V | at least 28, at most 112 | 49.81 | mV | slow | 49.81 to 53.013 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Highest PG while VPUMP ramps up to 2.6 V, where the comparator cannot decide yet, tap above the trip | at most 0.1 | 0.0091569 | V | slow | 0.0079177 to 0.0091569 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Highest PG while EN is low, tap above the trip | at most 0.1 | 0.00078762 | V | typical | 0.00032622 to 0.00078762 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| PG edges while the tap crosses the trip slowly down and back up, with 80 mV of VPUMP ripple (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| PG edges while VPUMP sags at 25 mV/us through the VPUMP-low gate and back, with 80 mV of ripple, tap above the trip (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| PG edges while VPUMP sags through the gate with VREG 0.2 V below it, as under an overload (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Mean VPUMP at which the VPUMP-low gate pulls PG low, above the 2.6 V that the comparator needs | at least 2.6 | 2.7622 | V | slow | 2.7622 to 2.7835 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Mean VPUMP at which the VPUMP-low gate releases PG, below the lowest VPUMP at 145 uA (3.13 V, review R2) | at most 3.1 | 2.882 | V | fast | 2.8609 to 2.882 | sign-off run with the extracted core, 2026-12-25 | schematic |
-| Rising power-good trip on VREG, 2.585 V +-1.5%, mismatch mean +-3 sigma | at least 2.546, at most 2.624 | 2.6107 | V | typical, 3sigma of 30 samples | 2.5611 to 2.6107 | sign-off run with the extracted core, 2026-12-25 | schematic |
+<!-- results table: written by doc/results_table.py from a sign-off run -->
+| Row | Limit | Worst | Unit | Where | Range | Status | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | fast iload=0.0001 | 2.8001 to 2.8001 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8006 | V | fast iload=0.0 | 2.8001 to 2.8006 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7755 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7755 to 2.8213 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 57.749 | deg | slow iload=0.0001 | 57.749 to 83.278 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 10.231 | us | slow iload=0.0001 | 10.231 to 10.231 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 10.418 | us | typical iload=0.0001 | 10.231 to 10.418 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| No-load supply current from VDD, typical; transistors | at most 300 | 177.34 | uA | typical iload=0.0 | 177.34 to 177.34 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 | 0.642 | cycles | fast iload=0.0001 | 0.5809 to 0.642 | met | extracted core, logic in Icarus | sign-off run of the complete design, 2026-12-25 |
+| Real-number model output at 100 uA against the transistors | at most 15 | 0.0158 | mV | slow iload=0.0001 | 6.894e-05 to 0.0158 | met | model, against the extracted core | sign-off run of the complete design, 2026-12-25 |
+| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 | 0 |  | typical | 0 to 0 | met | RTL with the model, Icarus | sign-off run of the complete design, 2026-12-25 |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 to 0 | met | RTL, Icarus | sign-off run of the complete design, 2026-12-25 |
+| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 | 66.964 | ns | typical | 66.964 to 66.964 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 | 0.1578 | ns | typical | 0.1578 to 0.1578 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Routing and DRC violations of the routed test-mode logic | at most 0 | 0 |  | typical | 0 to 0 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | met (stretch) | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 88.314 | uV | fast iload=0.0001 | 77.229 to 88.314 | met (stretch) | extracted core, estimate | sign-off run of the complete design, 2026-12-25 |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8009 | V | fast iload=0.0 | 2.8001 to 2.8009 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 36.489 | dB | slow iload=0.0001 | 36.489 to 43.639 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 53.743 | dB | slow iload=0.0001 | 53.743 to 58.181 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2391 | V | slow | 3.2391 to 3.6279 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.158 | ns | slow | 0.138 to 0.158 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26707 | V | fast iload=0.0 | 0.23212 to 0.26707 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27098 | V | fast iload=0.0 | 0.23423 to 0.27098 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.070919 to 0.11357 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.072335 to 0.11357 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2866 | V | slow iload=0.0 | 1.2866 to 1.6387 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017548 | V | fast iload=0.0 | 0.0058026 to 0.017548 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 8.372 | us | fast iload=0.0 | 8.372 to 8.5077 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.072472 | V | fast iload=0.0 | 0.032904 to 0.072472 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.7996 | V | slow iload=0.0 | 2.7992 to 2.7996 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.026966 | V | slow iload=0.0 | -0.054794 to -0.026966 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Lowest voltage of a regulator-core node while VPUMP is emptied during a 2 us EN-low pulse (review L6) | at least -0.3 | -0.23021 | V | slow iload=0.0 | -0.23021 to -0.19904 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output when the core's enable sets after a start from discharged, the parked pass device's leak | at most 0.3 | 0.20428 | V | fast iload=0.0 | 0.00080417 to 0.20428 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Least rejection of VPUMP from 1 kHz to 30 MHz, injected at the VPUMP node, stretch (review L1) | at least 20 | 6.3689 | dB | fast iload=0.0 | 6.3689 to 10.487 | missed (stretch) | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well in the doubler testbench, discharged start and a 2 us EN-low pulse, slow corner at 85 C | at most 0.3 | 0.25034 | V | slow temp=85 | 0.25034 to 0.25034 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse, fast corner at 1.71 V | at most 0.3 | 0.26497 | V | fast iload=0.0 vdd=1.71 | 0.26497 to 0.26497 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, slow corner at 85 C | at least 2.6 | 2.7709 | V | slow temp=85 | 2.7709 to 2.7709 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, fast corner at 1.71 V | at least 2.6 | 2.781 | V | fast vdd=1.71 | 2.781 to 2.781 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate releases PG, fast corner at -40 C | at most 3.1 | 2.8719 | V | fast temp=-40 | 2.8719 to 2.8719 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Real-number model output at 100 uA, from block runs of the extracted core, within 2.8 V +-3% | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | met | model, against the extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, tap swept at 4 mV/us with 80 mV of VPUMP ripple | at least 2.546, at most 2.624 | 2.5877 | V | typical | 2.5844 to 2.5877 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Power-good hysteresis on VREG, 1% to 4% of 2.8 V | at least 28, at most 112 | 49.81 | mV | slow | 49.81 to 53.013 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Highest PG while VPUMP ramps up to 2.6 V, where the comparator cannot decide yet, tap above the trip | at most 0.1 | 0.0091569 | V | slow | 0.0079177 to 0.0091569 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Highest PG while EN is low, tap above the trip | at most 0.1 | 0.00078762 | V | typical | 0.00032622 to 0.00078762 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while the tap crosses the trip slowly down and back up, with 80 mV of VPUMP ripple (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while VPUMP sags at 25 mV/us through the VPUMP-low gate and back, with 80 mV of ripple, tap above the trip (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while VPUMP sags through the gate with VREG 0.2 V below it, as under an overload (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, above the 2.6 V that the comparator needs | at least 2.6 | 2.7622 | V | slow | 2.7622 to 2.7835 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate releases PG, below the lowest VPUMP at 145 uA (3.13 V, review R2) | at most 3.1 | 2.882 | V | fast | 2.8609 to 2.882 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, mismatch mean +-3 sigma | at least 2.546, at most 2.624 | 2.6107 | V | typical, 3sigma of 30 samples | 2.5611 to 2.6107 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+<!-- end of results table -->
 
 ## Commands
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Python 3 and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice with its Icarus bridge for `d_cosim`, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 and the sign-off command `signoff`, which the project needs as a tool and does not contain. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
+| `make` | Writes the top-level netlist, draws the regulator core and compiles the test mode for co-simulation |
 | `make sim` | Writes the top-level netlist and runs the whole circuit from EN at the typical corner, at 100 uA and with no load, printing its figures |
 | `make test` | The tests that CI runs: pytest, then `signoff run` on every configuration in `signoff/` |
 | `make size-ea` | The corner-based search of the error amplifier over 17 corners, logged in `runs/size-ea.log` |
@@ -94,9 +98,10 @@ You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout,
 | `make -j3 review` | The benches behind the design review's findings at the three sign-off corners, logged in `runs/review-*.log` |
 | `make layout` | Draws the regulator core with its Magic script into `build/layout` (.mag and .gds) |
 | `make layout-picture` | Writes the layout picture `doc/regcore-layout.png` from the drawn core |
+| `make plots` | Draws the datasheet's curves into `doc/` from the last `signoff run signoff/jars.toml` |
 | `make crossings` | The short benches of every block at the five crossings of the specification's ranges, logged in `runs/crossings-*.log` with the supply current at each (`CROSSINGS_JOBS` sets the cores) |
 
-CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and runs `make test`.
+CI runs `.ci/run`, which installs what it needs (Debian's `iverilog` among its packages), builds everything (`make`) and runs `make test`. The co-simulation needs the Icarus Verilog that ngspice's `ivlng` bridge was built against, which is Icarus 13 first on PATH here; the logic, reset and model benches compile with the same `iverilog`.
 
 ## Ports
 
@@ -110,7 +115,7 @@ CI runs `.ci/run`, which installs what it needs, builds the netlist (`make`) and
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of the user's decoupling |
 | PG | output | VDD | power-good, high above 92% of 2.8 V |
 
-EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0008 V to 0.204 V over the sign-off corners with the extracted core, in the sign-off run with the extracted core of 2026-12-25; own row `pass_hold`). The test-mode ports of the plan (TEST, WIN_LO, WIN_HI, SCAN_OUT, PASS, DONE) belong to logic that is not built yet.
+EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0008 V to 0.204 V over the sign-off corners with the extracted core, in the sign-off run with the extracted core of 2026-12-25; own row `pass_hold`). The test-mode logic (`rtl/testmode.sv`) is a separate digital block on VDD that shares CLK and EN and takes PG; its ports and the test procedure are in the datasheet.
 
 ## Design
 
@@ -138,13 +143,16 @@ The corner-based search needed 2.6 times fewer corner simulations than the full-
 |---|---|
 | `design/` | One hand-written SPICE subcircuit per block |
 | `xschem/` | Block symbols, the top-level schematic `jars.sch`, and the script that writes its netlist |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, the model, logic, reset and flow benches, and the co-simulation wrapper |
 | `sizing/` | The corner-based search, its measurements and the amplifier's problem |
 | `layout/` | The Magic script that draws the regulator core |
+| `rtl/` | The test-mode logic in SystemVerilog |
+| `model/` | The real-number model of pump and regulator |
+| `flow/` | The test mode's OpenROAD configuration and constraints |
 | `scripts/` | The crossings run |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `runs/` | Logs of runs too long for CI |
-| `doc/` | The design review table, the layout picture and its script, and notes on design failures |
-| `tests/` | pytest tests and planted faults |
+| `doc/` | The datasheet and its curves with their script, the design review table, the layout picture and its script, the results-table script, and notes on design failures |
+| `tests/` | pytest tests, planted faults, and the model parameters that the logic bench uses (`tests/cases/`) |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.

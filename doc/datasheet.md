@@ -1,0 +1,162 @@
+# Jars regulated charge pump, datasheet
+
+Jars supplies a quiet 2.8 V rail of up to 100 uA for the pixel reset drains of a SKY130 image-sensor die, from the die's 1.71 V to 1.89 V supply, between -40 C and 85 C. A cross-coupled doubler clocked at 10 MHz pumps a 100 pF reservoir (VPUMP) to about twice VDD, and a PMOS post-regulator with a two-stage Miller error amplifier regulates VPUMP down to 2.8 V. A hysteretic comparator asserts power-good (PG) at 92% of the target. A small digital test mode counts the clock cycles from enable to power-good on every die and compares the count with a window.
+
+Every figure in this datasheet comes from the sign-off run of 2026-12-25 (the run record "Sign-off run of the complete design, 2026-12-25"), which ended SIGNOFF PASS, unless its text names another run. In that run the regulator core is drawn and extracted (capacitance only) and the clock generator, doubler, regulator control and power-good comparator are schematics. The output noise is an estimate from `.noise` on the regulator alone, because ngspice has no periodic noise analysis.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.71 V to 1.89 V | supply of the pump and the clock generator |
+| GND | supply | 0 V | the one ground, shared with the substrate |
+| CLK | input | VDD | 10 MHz clock of the pump and of the test mode |
+| EN | input | VDD | enable, active high; low stops the pump and discharges VREG and VPUMP |
+| VREF | input | 1.2 V | reference from the die |
+| IBIAS | input | 10 uA into the pin | bias current |
+| VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of decoupling on the die |
+| PG | output | VDD | power-good, high while VREG is above 92% of 2.8 V |
+| TEST | input | VDD | test mode enable, active high |
+| WIN_LO[9:0], WIN_HI[9:0] | input | VDD | pass window of the count, in clock cycles |
+| DONE | output | VDD | the count is final |
+| PASS | output | VDD | PG rose and WIN_LO <= count <= WIN_HI |
+| SCAN_OUT | output | VDD | the count, MSB first, one bit a clock from the clock edge where DONE rises |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 85 | C |
+| CLK frequency, 50% duty cycle | | 10 | | MHz |
+| VREF | | 1.2 | | V |
+| IBIAS | | 10 | | uA |
+| Load current from VREG | 0 | | 100 | uA |
+| Decoupling on VREG | | 200 | | pF |
+| EN low time between enables | 2 | | | us |
+
+## Normal operation
+
+Hold EN low for at least 2 us, then raise it with CLK running. The clock generator drives the doubler softly for about 5 us so that no top plate outruns its well, then at full strength. The regulator waits until VPUMP has passed its detector and the pump is at full drive, then its reference rises through a soft start. VREG settles within 2% of its final value 9.9 us to 10.4 us after EN, and PG rises 8.4 us to 8.7 us after EN, over the three corners at 0 and 100 uA (pump bench). At 100 uA the supply draws 334 uA to 563 uA from VDD, and 177 uA at typical with no load.
+
+![Start-up from EN at 100 uA, typical: VPUMP, VREG and PG on the transistors and in the model](startup.png)
+
+During the soft start the power-good tap leads VREG by about 60 mV, because the feed-forward capacitor across the divider's upper section couples the ramp into it. At typical and 100 uA PG therefore rises with VREG at 2.541 V, about 0.2 us before VREG reaches the 2.585 V trip (model bench, transistor run at typical). The rising trip of 2.584 V to 2.588 V and the hysteresis of 49.8 mV to 53.0 mV hold for slow changes of VREG (power-good benches).
+
+Pull EN low to turn Jars off. The pump stops, switches empty VREG and VPUMP, and PG falls at once. After 2 us VREG is below 18 mV and VPUMP below 73 mV, so the next enable starts as after power-up.
+
+## Characteristics
+
+The table holds every row of the specification and every row that the project added, with its limit, its worst figure over the corners and loads, where that worst figure lies, the range over all corners and loads, the source of the figure, and the run. "extracted core" means the whole circuit or the regulator on transistors with the regulator core extracted from its layout, "schematic" a bench with no regulator core, and "model" the real-number model. Stretch rows are printed and gate nothing.
+
+<!-- results table: written by doc/results_table.py from a sign-off run -->
+| Row | Limit | Worst | Unit | Where | Range | Status | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| Output at 100 uA after start-up, whole circuit, typical alone | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output at 100 uA after start-up, whole circuit, every corner | at least 2.716, at most 2.884 | 2.8001 | V | fast iload=0.0001 | 2.8001 to 2.8001 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output within 2.8 V +-3% from zero to 100 uA, untrimmed; transistors | at least 2.716, at most 2.884 | 2.8006 | V | fast iload=0.0 | 2.8001 to 2.8006 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output within 2.8 V +-3% from zero to 100 uA, mismatch mean +-3 sigma; transistors | at least 2.716, at most 2.884 | 2.7755 | V | slow iload=0.0001, 3sigma of 30 samples | 2.7755 to 2.8213 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output ripple at 100 uA, peak to peak; transistors with the extracted core | at most 5 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Regulation loop phase margin from zero to 100 uA; extracted core | at least 45 | 57.749 | deg | slow iload=0.0001 | 57.749 to 83.278 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Time from enable until the output stays within 2% of its final value, 100 uA, slow and cold; transistors | at most 15 | 10.231 | us | slow iload=0.0001 | 10.231 to 10.231 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Start-up from enable to within 2% of final, 100 uA, every corner; transistors | at most 15 | 10.418 | us | typical iload=0.0001 | 10.231 to 10.418 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| No-load supply current from VDD, typical; transistors | at most 300 | 177.34 | uA | typical iload=0.0 | 177.34 to 177.34 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Test-mode count against the power-good time in clock cycles; transistors with the logic co-simulated | at most 3 | 0.642 | cycles | fast iload=0.0001 | 0.5809 to 0.642 | met | extracted core, logic in Icarus | sign-off run of the complete design, 2026-12-25 |
+| Real-number model output at 100 uA against the transistors | at most 15 | 0.0158 | mV | slow iload=0.0001 | 6.894e-05 to 0.0158 | met | model, against the extracted core | sign-off run of the complete design, 2026-12-25 |
+| Self-checking bench of the test-mode logic around the real-number model, failures | at most 0 | 0 |  | typical | 0 to 0 | met | RTL with the model, Icarus | sign-off run of the complete design, 2026-12-25 |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 to 0 | met | RTL, Icarus | sign-off run of the complete design, 2026-12-25 |
+| Worst setup slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 | 66.964 | ns | typical | 66.964 to 66.964 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Worst hold slack of the routed test-mode logic at the slow and fast corners, 5% derate | at least 0 | 0.1578 | ns | typical | 0.1578 to 0.1578 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Routing and DRC violations of the routed test-mode logic | at most 0 | 0 |  | typical | 0 to 0 | met | routed logic, OpenROAD | sign-off run of the complete design, 2026-12-25 |
+| Output ripple at 100 uA, stretch; transistors with the extracted core | at most 1 | 0.362 | mV | slow iload=0.0001 | 0.041 to 0.362 | met (stretch) | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output noise 1 kHz to 1 MHz, an estimate from .noise, stretch | at most 120 | 88.314 | uV | fast iload=0.0001 | 77.229 to 88.314 | met (stretch) | extracted core, estimate | sign-off run of the complete design, 2026-12-25 |
+| Peak output after enable, at most 1% over 2.8 V (review R3) | at most 2.828 | 2.8009 | V | fast iload=0.0 | 2.8001 to 2.8009 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rejection of VPUMP ripple at 10 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 36.489 | dB | slow iload=0.0001 | 36.489 to 43.639 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rejection of VPUMP ripple at 20 MHz, injected at the VPUMP node, 100 uA (review R4) | at least 30 | 53.743 | dB | slow iload=0.0001 | 53.743 to 58.181 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| VPUMP at 145 uA of pump load (review R2) | at least 3.13 | 3.2391 | V | slow | 3.2391 to 3.6279 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Skew of the plate phases at mid-swing (review R1) | at most 0.2 | 0.158 | ns | slow | 0.138 to 0.158 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, start from discharged (review R5) | at most 0.3 | 0.26707 | V | fast iload=0.0 | 0.23212 to 0.26707 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.27098 | V | fast iload=0.0 | 0.23423 to 0.27098 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VPUMP over a transfer PMOS well, start from discharged (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.070919 to 0.11357 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VPUMP over a transfer PMOS well, with a 2 us EN-low pulse (review R5) | at most 0.3 | 0.11357 | V | slow iload=0.0 | 0.072335 to 0.11357 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Most negative top plate, start from discharged and after re-enable (review R5) | at least -0.3 | 1.2866 | V | slow iload=0.0 | 1.2866 to 1.6387 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output left 2 us after EN falls, no load (second review, case 2) | at most 0.1 | 0.017548 | V | fast iload=0.0 | 0.0058026 to 0.017548 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Power-good delay after a 2 us EN-low pulse, no stale power-good (second review, case 2) | at least 1 | 8.372 | us | fast iload=0.0 | 8.372 to 8.5077 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| VPUMP left 2 us after EN falls, so the core waits for the pump again as after power-up | at most 0.3 | 0.072472 | V | fast iload=0.0 | 0.032904 to 0.072472 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Peak output after a 2 us EN-low pulse, at most 1% over 2.8 V (review R3 after a re-enable) | at most 2.828 | 2.7996 | V | slow iload=0.0 | 2.7992 to 2.7996 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of VREG over VPUMP, the pass device's drain over its well, while both discharge | at most 0.3 | -0.026966 | V | slow iload=0.0 | -0.054794 to -0.026966 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Lowest voltage of a regulator-core node while VPUMP is emptied during a 2 us EN-low pulse (review L6) | at least -0.3 | -0.23021 | V | slow iload=0.0 | -0.23021 to -0.19904 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Output when the core's enable sets after a start from discharged, the parked pass device's leak | at most 0.3 | 0.20428 | V | fast iload=0.0 | 0.00080417 to 0.20428 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Least rejection of VPUMP from 1 kHz to 30 MHz, injected at the VPUMP node, stretch (review L1) | at least 20 | 6.3689 | dB | fast iload=0.0 | 6.3689 to 10.487 | missed (stretch) | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well in the doubler testbench, discharged start and a 2 us EN-low pulse, slow corner at 85 C | at most 0.3 | 0.25034 | V | slow temp=85 | 0.25034 to 0.25034 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Largest forward bias of a top plate over its well, with a 2 us EN-low pulse, fast corner at 1.71 V | at most 0.3 | 0.26497 | V | fast iload=0.0 vdd=1.71 | 0.26497 to 0.26497 | met | extracted core | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, slow corner at 85 C | at least 2.6 | 2.7709 | V | slow temp=85 | 2.7709 to 2.7709 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, fast corner at 1.71 V | at least 2.6 | 2.781 | V | fast vdd=1.71 | 2.781 to 2.781 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate releases PG, fast corner at -40 C | at most 3.1 | 2.8719 | V | fast temp=-40 | 2.8719 to 2.8719 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Real-number model output at 100 uA, from block runs of the extracted core, within 2.8 V +-3% | at least 2.716, at most 2.884 | 2.8001 | V | typical iload=0.0001 | 2.8001 to 2.8001 | met | model, against the extracted core | sign-off run of the complete design, 2026-12-25 |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, tap swept at 4 mV/us with 80 mV of VPUMP ripple | at least 2.546, at most 2.624 | 2.5877 | V | typical | 2.5844 to 2.5877 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Power-good hysteresis on VREG, 1% to 4% of 2.8 V | at least 28, at most 112 | 49.81 | mV | slow | 49.81 to 53.013 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Highest PG while VPUMP ramps up to 2.6 V, where the comparator cannot decide yet, tap above the trip | at most 0.1 | 0.0091569 | V | slow | 0.0079177 to 0.0091569 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Highest PG while EN is low, tap above the trip | at most 0.1 | 0.00078762 | V | typical | 0.00032622 to 0.00078762 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while the tap crosses the trip slowly down and back up, with 80 mV of VPUMP ripple (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while VPUMP sags at 25 mV/us through the VPUMP-low gate and back, with 80 mV of ripple, tap above the trip (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| PG edges while VPUMP sags through the gate with VREG 0.2 V below it, as under an overload (review L3) | at least 2, at most 2 | 2 |  | typical | 2 to 2 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate pulls PG low, above the 2.6 V that the comparator needs | at least 2.6 | 2.7622 | V | slow | 2.7622 to 2.7835 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Mean VPUMP at which the VPUMP-low gate releases PG, below the lowest VPUMP at 145 uA (3.13 V, review R2) | at most 3.1 | 2.882 | V | fast | 2.8609 to 2.882 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+| Rising power-good trip on VREG, 2.585 V +-1.5%, mismatch mean +-3 sigma | at least 2.546, at most 2.624 | 2.6107 | V | typical, 3sigma of 30 samples | 2.5611 to 2.6107 | met | schematic | sign-off run of the complete design, 2026-12-25 |
+<!-- end of results table -->
+
+## Pump load line
+
+The doubler's output falls linearly with the current drawn from VPUMP. Its output resistance is 788 ohm to 988 ohm and its no-load loss below twice VDD is 35 mV to 37 mV over the three corners (fitted by the model bench to four loads on the transistors, 0 to 150 uA, with the largest residual 0.66 mV). At 145 uA, the pump load that the regulator's budget allows at full load, VPUMP stays above 3.23 V (doubler bench), which keeps the pass device out of dropout at the slow corner.
+
+![VPUMP against the current drawn from it, transistors and fitted line at each corner](loadline.png)
+
+## Regulation loop
+
+The loop gain is measured at the feedback point with the voltage and current injection of Tian's method. Its crossover lies between 239 kHz (fast, no load) and 2.72 MHz (slow, 100 uA), with a phase margin of 57.7 deg to 83.3 deg and a gain margin of at least 9.8 dB. The DC loop gain is 98 dB to 112 dB.
+
+![Loop gain and phase at 0 and 100 uA at each corner](loop.png)
+
+## Supply rejection
+
+The rejection of VPUMP at VREG is measured with the disturbance injected at the VPUMP node itself. It is about 50 dB at 1 kHz and over 36 dB at 10 MHz and 20 MHz, where the capacitor from the pass gate to VPUMP makes the gate follow its source. Between about 180 kHz and 3 MHz it falls to 6.4 dB to 10.5 dB, and since the doubler passes VDD noise to VPUMP in that band, VDD noise there reaches VREG with little attenuation. This band is a known weakness, listed below.
+
+![Rejection of VPUMP at VREG from 1 kHz to 30 MHz](psr.png)
+
+## Noise
+
+The output noise from 1 kHz to 1 MHz at 100 uA is 77 uV to 88 uV rms over the three corners. This is an estimate from `.noise` on the regulator with VPUMP as a clean source, so it leaves out the pump's clocked noise. The density is 562 nV/rtHz to 578 nV/rtHz at 1 kHz and 121 nV/rtHz to 142 nV/rtHz at 100 kHz.
+
+![Output noise density at 100 uA, an estimate from .noise](noise.png)
+
+## Layout
+
+The regulator core (error amplifier, pass device with its gate capacitor, divider and pass-gate park) is drawn in Magic by `layout/regcore.tcl` and takes 23,926 um2. The input pair is common-centroid with dummies, the divider is one row of 30 equal units, 28 of them in series and a dummy at each end, and an n-well ring on VDD surrounds the amplifier's NMOS. It is clean in DRC and matches its schematic in LVS (`signoff run signoff/regcore.toml`).
+
+![Regulator core layout](regcore-layout.png)
+
+## Test mode
+
+The test mode is synthesisable logic (`rtl/testmode.sv`) on VDD, clocked by CLK. With TEST high, EN passes a two-flop synchroniser and its rising edge starts a 10-bit counter of clock cycles, and PG passes a synchroniser of the same depth and stops it. The count is the number of rising clock edges from the first after EN to the first after PG, so it lies within one clock cycle of the time from EN to power-good. The counter saturates at 1023. DONE rises when the synchronised PG rises or the counter saturates, and PASS is high only if PG rose and WIN_LO <= count <= WIN_HI, so a die whose PG never rises fails. EN low or TEST low clears the logic at once, and with TEST low every output stays low. Routed on sky130hd by the stock OpenROAD flow, the logic has 26 flip-flops in 1,866 um2 of cells, with 67 ns of setup slack and 0.16 ns of hold slack at the slow and fast Liberty corners with a 5% derate.
+
+To screen a die:
+
+1. Hold EN low for at least 2 us with TEST high and the window on WIN_LO and WIN_HI.
+2. Raise EN with CLK running at 10 MHz.
+3. Wait for DONE, which rises at most 1,026 clock cycles (102.6 us) after EN.
+4. Read PASS.
+5. Read the count on SCAN_OUT: sample it once in each of the 10 clock cycles that start at the rising edge where DONE rose, MSB first.
+
+A count of N means power-good rose between N - 1 and N + 1 clock cycles after EN. A count of 1023 with PASS low means PG never rose within 102.3 us. On the transistors PG rises 8.4 us to 8.7 us after EN over the three corners at 0 and 100 uA (pump bench), so a good die counts 83 to 87 cycles. In the co-simulation of the whole circuit with the logic, EN at 1.000 us and re-enables after 2 us EN-low pulses ending 30 ns and 70 ns after a clock edge gave counts of 86, 86 and 87 at typical, 85, 86 and 86 at slow and 85, 85 and 86 at fast, within 0.64 cycles of the power-good time measured on the transistors (cosim bench). A window of about 75 to 100 cycles leaves room for mismatch and tester timing; a count below it points to a stale or stuck power-good, and above it to a weak pump, a slow reference or a load on VREG.
+
+## Not met
+
+Every row of the specification is met in the sign-off run. These items stay open, each on the project's pending list with its reason:
+
+| Item | What was seen | Reason |
+|---|---|---|
+| Supply rejection in the loop's band | 6.4 dB to 10.5 dB between about 180 kHz and 3 MHz against the stretch row's 20 dB | the remedy changes the amplifier's output stage and the drawn core, after the whole specification is built |
+| No-load supply current, hot and fast | 323 uA and 357 uA at ff and 85 C (crossings run), over the 300 uA that the specification sets at typical | the row holds at typical (177 uA); the pump bench carries about 30 uA of numerical scatter |
+| Supply current scatter | the pump bench's no-load supply current scatters by about 30 uA at its 0.5 ns step | a 0.1 ns step agrees within 6 uA but runs five times longer than CI allows |
+| Divider tap while VPUMP is emptied | FB falls to -0.304 V at ff, 1.89 V, 85 C, res high and cap low, against the own row's -0.3 V | FB is a poly node with no junction; the nodes with n+ drains stay above -0.07 V |
