@@ -45,7 +45,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - R7
      - With PG stuck low the test mode gives no verdict, and the count error can reach 2.98 cycles.
      - minor
-     - EN passes the same two-flop depth as PG, DONE rises on PG or at saturation, PASS needs PG, and the count (1023 when saturated) is shifted out. The count is the number of rising clock edges from the first after EN to the first after PG, so it lies within one cycle of the power-good time. In the co-simulation the error is 0.38 to 0.64 cycles over three starts at each of the three corners (cosim bench, whole circuit with the extracted core, sign-off run of 2026-12-25, the run record "Sign-off run of the complete design, 2026-12-25").
+     - EN passes the same two-flop depth as PG, DONE rises on PG or at saturation, PASS needs PG, and the count (1023 when saturated) is shifted out. The count is the number of rising clock edges from the first after EN to the first after PG, so it lies within one cycle of the power-good time. In the co-simulation the error is 0.11 to 0.64 cycles over the nine starts, three at each corner (cosim bench, whole circuit with the extracted core, sign-off run of 2026-12-25, the run record "Sign-off run of the complete design, 2026-12-25").
      - Locked rows ``testmode_count`` (cosim bench, EN at 1.000 us, then re-enables after 2 us EN-low pulses ending 30 ns and 70 ns after a clock edge, every corner) and ``logic_bench`` (logic bench: PG held low with WIN_HI = 1023, PG at counts 1022, 1023 and 1024, EN at three phases, a re-enable after 2 us, windows that pass and fail, TEST low).
    * - S1
      - With the deep n-well under the precharge pair on VPUMP, its junction to the p-well on VDD is forward-biased at every power-up and charges the reservoir through a vertical PNP into the substrate.

@@ -158,5 +158,6 @@ Every row of the specification is met in the sign-off run. These items stay open
 |---|---|---|
 | Supply rejection in the loop's band | 6.4 dB to 10.5 dB between about 180 kHz and 3 MHz against the stretch row's 20 dB | the remedy changes the amplifier's output stage and the drawn core, after the whole specification is built |
 | No-load supply current, hot and fast | 323 uA and 357 uA at ff and 85 C (crossings run), over the 300 uA that the specification sets at typical | the row holds at typical (177 uA); the pump bench carries about 30 uA of numerical scatter |
-| Supply current scatter | the pump bench's no-load supply current scatters by about 30 uA at its 0.5 ns step | a 0.1 ns step agrees within 6 uA but runs five times longer than CI allows |
 | Divider tap while VPUMP is emptied | FB falls to -0.304 V at ff, 1.89 V, 85 C, res high and cap low, against the own row's -0.3 V | FB is a poly node with no junction; the nodes with n+ drains stay above -0.07 V |
+
+The no-load supply current from the pump bench carries about 30 uA of numerical scatter at the bench's 0.5 ns step, against a change of about 10 uA that a 0.1 ns step resolves (the note "Supply current of the pump bench at a 0.5 ns step"). The typical figure of 177 uA leaves the 300 uA row met either way.

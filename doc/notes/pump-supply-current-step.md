@@ -19,4 +19,4 @@ The mean is a few hundred microamps taken from plate edges of several tens of mi
 
 ## Status
 
-The bench keeps its 0.5 ns step, because a 0.1 ns step makes each run about five times longer and would put CI over its time. You should read the supply current as about 170 uA at typical, with about 30 uA of numerical scatter in each figure the bench prints. The `iq` row's limit of 300 uA is met with that scatter. The item stays on the pending list until the bench takes the current at the finer step.
+The bench keeps its 0.5 ns step, because a 0.1 ns step makes each run about five times longer and would put CI over its time. You should read the supply current as about 170 uA at typical, with about 30 uA of numerical scatter in each figure the bench prints. The `iq` row's limit of 300 uA is met with that scatter. The pending list holds what is not met, so the scatter is not on it; the README and the datasheet state it beside the figure.
