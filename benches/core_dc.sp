@@ -15,7 +15,7 @@ Rbias ibias 0 10meg
 
 * regulator control and core, its load and the comparator's bias diode
 * FULL is tied to EN, since the pump here is a source at full strength
-XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XCTL vpump 0 vdd en en 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vreg pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {2.8/max(iload,1e-12)}

@@ -18,8 +18,11 @@ Ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd}
 + 25.07u {vdd} 25.0705u 0 27.07u 0 27.0705u {vdd})
 Ren en_s en 1k
 
+* TEST high, as the logic below sees it
+Rtest vdd test 1k
+
 * the IP and its load
-XJARS vdd 0 clk en vref ibias vreg pg jars
+XJARS vdd 0 clk en test vref ibias vreg pg jars
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {2.8/max(iload,1e-12)}
 Cpg pg 0 10f

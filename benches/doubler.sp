@@ -11,7 +11,7 @@ Venable enable_source 0 pwl(0 0 0.5u 0 0.5005u {vdd} 10u {vdd} 10.0005u {vdd*(1-
 Renable enable_source en 1k
 
 * clock generator, doubler and load
-Xclock vdd 0 clk en bp1 bp2 full clkgen
+Xclock vdd 0 clk en 0 bp1 bp2 full clkgen
 Xpump vdd 0 bp1 bp2 vpump doubler
 Rload vpump 0 {rload}
 

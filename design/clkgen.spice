@@ -1,5 +1,5 @@
 * Jars clock generator
-.subckt clkgen VDD GND CLK EN BP1 BP2 FULL
+.subckt clkgen VDD GND CLK EN LOSS BP1 BP2 FULL
 
 * input buffer
 XMbuf1p clock_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ light load on the 1 kohm clock source

@@ -1,5 +1,5 @@
 * Regulator control
-.subckt regctl VPUMP GND VDD EN FULL IBIAS VREF VREG VREFSS IBEA IBREP IBPG ENH DISH VOK DISV
+.subckt regctl VPUMP GND VDD EN FULL TEST IBIAS VREF VREG VREFSS IBEA IBREP IBPG ENH DISH VOK DISV LOSS
 + r_ss=53.95
 * r_ss comes from the corner-based search in runs/size-ea.log.
 
@@ -22,6 +22,10 @@ XMSPB IBREP EN ib_s4 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 p
 
 * VPUMP detector, conducts once VPUMP exceeds VDD by a PMOS threshold
 XMDET VOK VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ trips near VDD + |Vtp|, above the pump's soft-start plateau
+
+* loss of VPUMP at VDD level, for the clock generator's re-entry of soft drive
+XMLSP LOSS VOK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ thick oxide, since VOK swings to VPUMP
+XMLSN LOSS VOK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ thick oxide, since VOK swings to VPUMP
 
 * start condition, VPUMP good and the pump at full drive
 * The core waits for the clock generator's full drive as well, because at fast and hot the detector trips while the plates are still driven softly, and the soft start's load then pulls VPUMP down and lifts a top plate over its well.

@@ -72,7 +72,7 @@ Rref vref_s vref 10k
 Ibias 0 ibias {{ibias}}
 Rbias ibias 0 10meg
 Ren en en_in 1k
-XCTL vpump 0 vdd en_in en_in ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XCTL vpump 0 vdd en_in en_in 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
 Rload vreg 0 {{{VOUT}/max(iload,1e-12)}}

@@ -11,9 +11,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 0 {}
+L 4 80 0 80 120 {}
+L 4 80 120 -80 120 {}
+L 4 -80 120 -80 0 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 L 4 -100 20 -80 20 {}
 T {VDD} -75 14 0 0 0.2 0.2 {}
@@ -26,6 +26,9 @@ T {CLK} -75 54 0 0 0.2 0.2 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=EN dir=in}
 L 4 -100 80 -80 80 {}
 T {EN} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=LOSS dir=in}
+L 4 -100 100 -80 100 {}
+T {LOSS} -75 94 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=BP1 dir=out}
 L 4 100 20 80 20 {}
 T {BP1} 75 14 0 1 0.2 0.2 {}
@@ -35,5 +38,5 @@ T {BP2} 75 34 0 1 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=FULL dir=out}
 L 4 100 60 80 60 {}
 T {FULL} 75 54 0 1 0.2 0.2 {}
-T {@symname} 0 42 0 0 0.3 0.3 {hcenter=true}
+T {@symname} 0 52 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -20 0 0 0.2 0.2 {hcenter=true}

@@ -9,8 +9,8 @@ HEADER = "v {xschem version=3.4.7 file_version=1.2\n* written by xschem/draw_vie
 BLOCKS = {
     "clkgen": [
         ("VDD", "inout", "left"), ("GND", "inout", "left"), ("CLK", "in", "left"),
-        ("EN", "in", "left"), ("BP1", "out", "right"), ("BP2", "out", "right"),
-        ("FULL", "out", "right"),
+        ("EN", "in", "left"), ("LOSS", "in", "left"), ("BP1", "out", "right"),
+        ("BP2", "out", "right"), ("FULL", "out", "right"),
     ],
     "doubler": [
         ("VDD", "inout", "left"), ("GND", "inout", "left"), ("BP1", "in", "left"),
@@ -18,11 +18,11 @@ BLOCKS = {
     ],
     "regctl": [
         ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VDD", "inout", "left"),
-        ("EN", "in", "left"), ("FULL", "in", "left"), ("IBIAS", "inout", "left"),
-        ("VREF", "in", "left"), ("VREG", "inout", "left"), ("VREFSS", "out", "right"),
-        ("IBEA", "inout", "right"), ("IBREP", "inout", "right"), ("IBPG", "inout", "right"),
-        ("ENH", "out", "right"), ("DISH", "out", "right"), ("VOK", "out", "right"),
-        ("DISV", "out", "right"),
+        ("EN", "in", "left"), ("FULL", "in", "left"), ("TEST", "in", "left"),
+        ("IBIAS", "inout", "left"), ("VREF", "in", "left"), ("VREG", "inout", "left"),
+        ("VREFSS", "out", "right"), ("IBEA", "inout", "right"), ("IBREP", "inout", "right"),
+        ("IBPG", "inout", "right"), ("ENH", "out", "right"), ("DISH", "out", "right"),
+        ("VOK", "out", "right"), ("DISV", "out", "right"), ("LOSS", "out", "right"),
     ],
     "regcore": [
         ("VPUMP", "inout", "left"), ("GND", "inout", "left"), ("VDD", "inout", "left"),
@@ -50,10 +50,10 @@ BLOCKS = {
 
 # instance, block, net on each port in port order
 INSTANCES = [
-    ("xclk", "clkgen", ["VDD", "GND", "CLK", "EN", "BP1", "BP2", "FULL"]),
+    ("xclk", "clkgen", ["VDD", "GND", "CLK", "EN", "LOSS", "BP1", "BP2", "FULL"]),
     ("xdbl", "doubler", ["VDD", "GND", "BP1", "BP2", "VPUMP"]),
-    ("xctl", "regctl", ["VPUMP", "GND", "VDD", "EN", "FULL", "IBIAS", "VREF", "VREG", "VREFSS",
-                        "IBEA", "IBREP", "IBPG", "ENH", "DISH", "VOK", "DISV"]),
+    ("xctl", "regctl", ["VPUMP", "GND", "VDD", "EN", "FULL", "TEST", "IBIAS", "VREF", "VREG",
+                        "VREFSS", "IBEA", "IBREP", "IBPG", "ENH", "DISH", "VOK", "DISV", "LOSS"]),
     ("xcore", "regcore", ["VPUMP", "GND", "VDD", "VREFSS", "IBEA", "IBREP", "ENH", "DISH", "VOK", "DISV",
                           "VREG", "VREG", "PGTAP"]),
     ("xpg", "pgcomp", ["VPUMP", "VDD", "GND", "PGTAP", "VREF", "IBPG", "EN", "PG"]),
@@ -61,7 +61,7 @@ INSTANCES = [
 
 # top-level port, pin symbol
 TOP_PORTS = [
-    ("VDD", "iopin"), ("GND", "iopin"), ("CLK", "ipin"), ("EN", "ipin"),
+    ("VDD", "iopin"), ("GND", "iopin"), ("CLK", "ipin"), ("EN", "ipin"), ("TEST", "ipin"),
     ("VREF", "ipin"), ("IBIAS", "ipin"), ("VREG", "opin"), ("PG", "opin"),
 ]
 

@@ -11,9 +11,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 0 {}
+L 4 80 0 80 200 {}
+L 4 80 200 -80 200 {}
+L 4 -80 200 -80 0 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VPUMP dir=inout}
 L 4 -100 20 -80 20 {}
 T {VPUMP} -75 14 0 0 0.2 0.2 {}
@@ -29,15 +29,18 @@ T {EN} -75 74 0 0 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=FULL dir=in}
 L 4 -100 100 -80 100 {}
 T {FULL} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=IBIAS dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=TEST dir=in}
 L 4 -100 120 -80 120 {}
-T {IBIAS} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VREF dir=in}
+T {TEST} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=IBIAS dir=inout}
 L 4 -100 140 -80 140 {}
-T {VREF} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=VREG dir=inout}
+T {IBIAS} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VREF dir=in}
 L 4 -100 160 -80 160 {}
-T {VREG} -75 154 0 0 0.2 0.2 {}
+T {VREF} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=VREG dir=inout}
+L 4 -100 180 -80 180 {}
+T {VREG} -75 174 0 0 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=VREFSS dir=out}
 L 4 100 20 80 20 {}
 T {VREFSS} 75 14 0 1 0.2 0.2 {}
@@ -62,5 +65,8 @@ T {VOK} 75 134 0 1 0.2 0.2 {}
 B 5 97.5 157.5 102.5 162.5 {name=DISV dir=out}
 L 4 100 160 80 160 {}
 T {DISV} 75 154 0 1 0.2 0.2 {}
-T {@symname} 0 82 0 0 0.3 0.3 {hcenter=true}
+B 5 97.5 177.5 102.5 182.5 {name=LOSS dir=out}
+L 4 100 180 80 180 {}
+T {LOSS} 75 174 0 1 0.2 0.2 {}
+T {@symname} 0 92 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -20 0 0 0.2 0.2 {hcenter=true}

@@ -18,7 +18,7 @@ Rbias ibias 0 10meg
 
 * regulator control and core, meters in the divider, the load and the comparator's bias diode
 * FULL is tied to EN, since the pump here is a source at full strength
-XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XCTL vpump 0 vdd en en 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vsense vreg vsense 0
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
@@ -28,7 +28,7 @@ Vdiode vpump diode 0
 XMPG ibpg ibpg diode diode sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * a second regulator control with EN low, its discharge switches held at VDD
-XOFF off_vpump 0 vdd 0 0 0 0 off_vreg off_vrefss off_ibea off_ibrep off_ibpg off_enh off_dish off_vok off_disv regctl
+XOFF off_vpump 0 vdd 0 0 0 0 0 off_vreg off_vrefss off_ibea off_ibrep off_ibpg off_enh off_dish off_vok off_disv off_loss regctl
 Voffpump off_vpump 0 {vdd}
 Voffreg off_vreg 0 {vdd}
 

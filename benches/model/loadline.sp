@@ -12,7 +12,7 @@ Venable enable_source 0 pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
 Renable enable_source en 1k
 
 * clock generator, doubler and load
-Xclock vdd 0 clk en bp1 bp2 full clkgen
+Xclock vdd 0 clk en 0 bp1 bp2 full clkgen
 Xpump vdd 0 bp1 bp2 vpump doubler
 Rload vpump 0 @RLOAD@
 

@@ -17,7 +17,7 @@ Ibias 0 ibias {ibias}
 Rbias ibias 0 10meg
 
 * regulator control and core with the loop broken between VREG and VSENSE
-XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XCTL vpump 0 vdd en en 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vprobe vsense vreg dc 0 ac 1
 Iprobe 0 vsense dc 0 ac 0

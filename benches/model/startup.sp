@@ -18,7 +18,7 @@ Rbias ibias 0 10meg
 
 * regulator control and core, meters in the divider and the load
 * FULL is tied to EN, so the core's enable waits for VPUMP alone
-XCTL vpump 0 vdd en en ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv regctl
+XCTL vpump 0 vdd en en 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vsense vreg vsense 0
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
