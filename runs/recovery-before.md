@@ -35,7 +35,7 @@ The run at the slow corner with TEST high could not be made on this design, beca
 ## Failures
 
 - The VREF pin carries 16 uA to 19 uA while EN is low, and VREF steps by 166 mV to 194 mV after the enable, because the soft start's resistor hangs from VREF to a capacitor held at ground.
-- VREF still moves by 1.7 mV to 2.4 mV in the load step's window, the tail of the soft start's RC charge from VREF, and by 14 mV to 34 mV in the overload and pause windows, where the collapse of VPUMP pulls the soft start's capacitor through the amplifier's input pair.
+- VREF still moves by 1.7 mV to 2.4 mV in the load step's window, the tail of the soft start's RC charge from VREF, and by 14 mV to 34 mV in the overload and pause windows, while VPUMP collapses. This run does not separate the path by which VPUMP reaches VREF.
 - Every restart after the overload and after both pauses is at full drive on a drained VPUMP, and a top plate rises 0.46 V to 0.76 V over its well.
 - VREG overshoots to 2.99 V to 3.58 V after every release and restart, with PG high, and the load step takes VREG outside 2.741 V to 2.863 V at every corner.
 - VREG had not reached its final value when the events began (2.762 V to 2.768 V at 11 us to 13 us), because the soft start's RC from VREF has a time constant of about 1.3 us.
