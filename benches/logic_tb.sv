@@ -33,7 +33,7 @@ module logic_tb;
     logic [9:0] win_lo = 10'd0;
     logic [9:0] win_hi = 10'd1023;
     real        vdd = 1.8;
-    real        iload = 100.0e-6;
+    real        iload = 0.0;
 
     real        vpump;
     real        vreg;
@@ -58,7 +58,7 @@ module logic_tb;
     assign pg = use_model_pg ? pg_model : pg_bench;
 
     jars_rnm model (
-        .clk(clk), .en(en), .vdd(vdd), .iload(iload),
+        .clk(clk), .en(en), .test(test), .vdd(vdd), .iload(iload),
         .vpump(vpump), .vreg(vreg), .pg(pg_model)
     );
 
@@ -321,7 +321,7 @@ module logic_tb;
         iload = HEAVY_LOAD;
         disable_for(SETTLE_CYCLES);
         model_run("model at 5 mA", 30.0, 1'b0);
-        iload = 100.0e-6;
+        iload = 0.0;
         disable_for(SETTLE_CYCLES);
 
         // PG near saturation from the bench

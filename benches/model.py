@@ -47,9 +47,14 @@ DROP_END = 21e-6
 STARTUP_STOP = 24e-6
 DROP_WINDOW = (23e-6, 24e-6)
 
-# Soft-start levels, as fractions of the settled reference, between which its time constant is taken
+# Soft-start levels, as fractions of the settled reference, between which its slope is taken
 SOFTSTART_LEVELS = (0.3, 0.8)
 REFERENCE_STEP = 0.9
+
+# The clock generator's net that rises with medium drive, and the fractions of each drive step at
+# which its exponential is sampled, each sample the mean of one clock period
+MEDIUM_NET = "xclock.medium"
+STEP_SAMPLES = (0.1, 0.55, 1.0)
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -137,18 +142,48 @@ def value_at(time, signal, instant):
     return float(np.interp(instant, time, signal))
 
 
-def first_order_tau(time, signal, start, final, levels=SOFTSTART_LEVELS):
-    """Time constant of a rise toward final, from its crossings of two fractions of final after start."""
+def ramp_slope(time, signal, start, final, levels=SOFTSTART_LEVELS):
+    """Slope of a linear rise toward final, from its crossings of two fractions of final after start."""
     low, high = (level * final for level in levels)
     first = crossing_time(time, signal, low, rising=True, after=start)
     second = crossing_time(time, signal, high, rising=True, after=first)
-    return (second - first) / math.log((final - low) / (final - high))
+    if second <= first:
+        raise MeasureError("the ramp crosses its two levels at the same time")
+    return (high - low) / (second - first)
 
 
-def soft_resistance(time, vpump, enable, v0, capacitance):
-    """Output resistance during the soft drive, from the time VPUMP takes to reach half of v0 after EN."""
-    half = crossing_time(time, vpump, v0 / 2, rising=True, after=enable)
-    return (half - enable) / (math.log(2) * capacitance)
+def three_point_exponential(values, spacing):
+    """Final value and time constant of an exponential from three samples at equal spacing."""
+    first, second, third = values
+    curvature = first + third - 2 * second
+    if curvature == 0 or (second - first) * (third - second) <= 0:
+        raise MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} V do not follow one exponential")
+    final = (first * third - second * second) / curvature
+    ratio = (first - final) / (second - final)
+    if ratio <= 1:
+        raise MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} V do not settle")
+    return final, spacing / math.log(ratio)
+
+
+def drive_step(time, vpump, start, stop, period, fractions=STEP_SAMPLES):
+    """Final value and time constant of VPUMP over one drive step, from three one-period means."""
+    if stop - start < 3 * period:
+        raise MeasureError(f"a drive step of {(stop - start) * 1e6:.2f} us is too short to fit")
+    centres = [start + fraction * (stop - start) for fraction in fractions]
+    centres[-1] = stop - period / 2
+    centres[0] = max(centres[0], start + period / 2)
+    spacing = (centres[2] - centres[0]) / 2
+    centres[1] = centres[0] + spacing
+    values = [measure.window_mean(time, vpump, centre - period / 2, centre + period / 2) for centre in centres]
+    return three_point_exponential(values, spacing)
+
+
+def rising_edges(time, signal, level, start, stop):
+    """Rising crossings of level after start and up to stop."""
+    time, signal = measure._arrays(measure._times(time), signal)
+    above = signal > level
+    rises = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return int(np.count_nonzero((time[rises] > start) & (time[rises] <= stop)))
 
 
 def trip_points(time, pg, tap, threshold):
@@ -313,7 +348,7 @@ def decks(run):
         found[f"loadline_{index}"] = render((DECKS / "loadline.sp").read_text(), {
             **common, **clock, "ENABLE": f"{LOADLINE_ENABLE:g}",
             "ENABLE_END": f"{LOADLINE_ENABLE + 0.5e-9:g}", "STOP": f"{LOADLINE_STOP:g}",
-            "RLOAD": f"{loadline_resistance(run.vdd, current):.6g}",
+            "RLOAD": f"{loadline_resistance(run.vdd, current):.6g}", "MEDIUM": MEDIUM_NET,
         })
     found["core"] = render((DECKS / "core.sp").read_text(), {
         **common, "RLOAD": f"{2.8 / run.iload:.6g}", "VREF_LOW": f"{REFERENCE_STEP * run.vref:.6g}",
@@ -347,35 +382,44 @@ def simulate(run, texts):
 # Parameters from the block runs
 
 def pump_parameters(run, results, capacitance):
-    currents, voltages = [], []
+    currents, voltages, soft_finals, medium_finals = [], [], [], []
     for index, target in enumerate(LOADLINE_CURRENTS):
         folder, _ = results[f"loadline_{index}"]
-        scale, (vpump, full, enable) = measure.read_wrdata(folder / "loadline.txt", 3)
+        scale, (vpump, full, enable, clock, medium) = measure.read_wrdata(folder / "loadline.txt", 5)
         resistance = float(f"{loadline_resistance(run.vdd, target):.6g}")
         enable_time = crossing_time(scale, enable, run.vdd / 2)
+        medium_time = crossing_time(scale, medium, run.vdd / 2, after=enable_time)
         full_time = crossing_time(scale, full, run.vdd / 2, after=enable_time)
         if full_time + 1e-6 > LOADLINE_WINDOW[0]:
             raise MeasureError(f"full drive starts at {full_time * 1e6:.2f} us, too late for the load line's window")
         mean = measure.window_mean(scale, vpump, *LOADLINE_WINDOW)
         currents.append(mean / resistance)
         voltages.append(mean)
-        if target == 0:
-            unloaded = (scale, vpump, enable_time, full_time - enable_time)
-    v0, rout, residual = fit_load_line(currents, voltages)
 
-    # Take the soft drive and the delay to full drive from the unloaded start
-    scale, vpump, enable_time, full_delay = unloaded
-    soft = soft_resistance(scale, vpump, enable_time, v0, capacitance)
+        # Fit each of the two softer drive steps as an exponential toward its own load line
+        soft_final, soft_tau = drive_step(scale, vpump, enable_time, medium_time, CLOCK_PERIOD)
+        medium_final, _ = drive_step(scale, vpump, medium_time, full_time, CLOCK_PERIOD)
+        soft_finals.append(soft_final)
+        medium_finals.append(medium_final)
+        if target == 0:
+            edges = (rising_edges(scale, clock, run.vdd / 2, enable_time, medium_time),
+                     rising_edges(scale, clock, run.vdd / 2, enable_time, full_time))
+            unloaded_tau = soft_tau
+    v0, rout, residual = fit_load_line(currents, voltages)
+    soft_v0, soft_rout, _ = fit_load_line(currents, soft_finals)
+    medium_v0, medium_rout, _ = fit_load_line(currents, medium_finals)
     line = np.column_stack([currents, voltages, v0 - rout * np.asarray(currents)])
     np.savetxt(run.folder / "loadline.csv", line, delimiter=",", header="current_a,vpump_v,fit_v",
                comments="", fmt="%.6e")
-    return {"v0": v0, "rout": rout, "residual": residual, "soft": soft, "full_delay": full_delay}
+    return {"v0": v0, "rout": rout, "residual": residual, "soft_v0": soft_v0, "soft_rout": soft_rout,
+            "soft_tau": unloaded_tau, "medium_v0": medium_v0, "medium_rout": medium_rout,
+            "medium_edges": edges[0], "full_edges": edges[1]}
 
 
 def core_parameters(run, printed):
     value = {name: require(printed, name) for name in (
         "vout_0", "vout_1", "vout_2", "pgtap_1", "draw_1", "diode_1", "load_1", "vpump_0",
-        "divider_0", "off_vpump_current", "off_vreg_current", "cres_f", "cload_f")}
+        "divider_0", "off_vpump_current", "off_vreg_current", "cres_f", "cload_f", "draw_test")}
     gain = (value["vout_1"] - value["vout_2"]) / (run.vref * (1 - REFERENCE_STEP))
     return {
         "gain": gain,
@@ -389,6 +433,7 @@ def core_parameters(run, printed):
         "cres": value["cres_f"],
         "cload": value["cload_f"],
         "vout_core": value["vout_1"],
+        "test_load": value["draw_test"] - value["draw_1"],
     }
 
 
@@ -397,11 +442,25 @@ def startup_parameters(run, folder):
     enable_time = crossing_time(scale, enable, run.vdd / 2, after=STARTUP_ENABLE)
     level = value_at(scale, vpump, enable_time)
     final = measure.window_mean(scale, vrefss, DROP_START - 1e-6, DROP_START)
-    tau = first_order_tau(scale, vrefss, enable_time, final)
-    if enable_time + 8 * tau > DROP_START - 1e-6:
-        raise MeasureError(f"the soft start ({tau * 1e6:.2f} us) has not settled before the dropout ramp")
+    slope = ramp_slope(scale, vrefss, enable_time, final)
+    if enable_time + final / slope + 2e-6 > DROP_START - 1e-6:
+        raise MeasureError(f"the soft start ({final / slope * 1e6:.2f} us) has not settled before the dropout ramp")
     ron = dropout_resistance(scale, vpump, vreg, load + divider, *DROP_WINDOW)
-    return {"enable_v": level, "softstart_tau": tau, "ron": ron}
+    return {"enable_v": level, "softstart_slope": slope, "ron": ron,
+            "waveform": (scale, vreg, enable_time)}
+
+
+def wake_delay(startup, core, loop, trips, iload):
+    """Delay of the model's ramp that puts its VREG through the rising trip when the transistors' does.
+
+    The model's VREG follows the ramp's target with the loop's first-order lag, which for a ramp is
+    1/(2 pi fc); the rest of the transistors' lag, the amplifier's wake-up from its park, becomes a delay.
+    """
+    scale, vreg, enable_time = startup["waveform"]
+    crossing = crossing_time(scale, vreg, trips["rise"], rising=True, after=enable_time)
+    reference = (trips["rise"] - core["offset"] + core["load_ohm"] * iload) / core["gain"]
+    ideal = enable_time + reference / startup["softstart_slope"] + 1 / (2 * math.pi * loop["fc"])
+    return max(crossing - ideal, 0.0)
 
 
 def loop_parameters(folder):
@@ -487,11 +546,17 @@ def main():
     startup = startup_parameters(run, results["startup"][0])
     loop = loop_parameters(results["loop"][0])
     trips = trip_parameters(run, results["trip"][0], results["trip"][1], core["ratio"])
+    wake = wake_delay(startup, core, loop, trips, run.iload)
     params = {
         "pump_loss_v": 2 * run.vdd - pump["v0"],
         "pump_rout_ohm": pump["rout"],
-        "pump_soft_rout_ohm": pump["soft"],
-        "pump_full_delay_s": pump["full_delay"],
+        "pump_soft_loss_v": 2 * run.vdd - pump["soft_v0"],
+        "pump_soft_rout_ohm": pump["soft_rout"],
+        "pump_soft_tau_s": pump["soft_tau"],
+        "pump_medium_loss_v": 2 * run.vdd - pump["medium_v0"],
+        "pump_medium_rout_ohm": pump["medium_rout"],
+        "pump_medium_edges": pump["medium_edges"],
+        "pump_full_edges": pump["full_edges"],
         "pump_cres_f": core["cres"],
         "core_iq_a": core["iq"] + trips["draw"],
         "core_enable_v": startup["enable_v"],
@@ -499,7 +564,8 @@ def main():
         "discharge_vpump_ohm": core["off_vpump"],
         "discharge_vreg_ohm": core["off_vreg"],
         "vref_v": run.vref,
-        "softstart_tau_s": startup["softstart_tau"],
+        "softstart_slope_v_s": startup["softstart_slope"],
+        "reg_wake_s": wake,
         "reg_gain": core["gain"],
         "reg_offset_v": core["offset"],
         "reg_load_ohm": core["load_ohm"],
@@ -508,6 +574,7 @@ def main():
         "load_cap_f": core["cload"],
         "pg_rise_v": trips["rise"],
         "pg_fall_v": trips["fall"],
+        "test_load_a": core["test_load"],
     }
     params_path = run.folder / "model.params"
     write_params(params_path, params, [
@@ -526,17 +593,23 @@ def main():
         ("core_vout_v", core["vout_core"]),
         ("model_pg_us", figures["pg_model_us"]),
         ("pg_us", figures["pg_circuit_us"]),
+        ("pg_error_cycles", (figures["pg_model_us"] - figures["pg_circuit_us"]) * 1e-6 / CLOCK_PERIOD),
         ("model_vpump_v", figures["vpump_model"]),
         ("circuit_vpump_v", figures["vpump_circuit"]),
         ("pump_loss_mv", params["pump_loss_v"] * 1e3),
         ("pump_rout_ohm", pump["rout"]),
-        ("pump_soft_rout_kohm", pump["soft"] * 1e-3),
-        ("pump_full_delay_us", pump["full_delay"] * 1e6),
+        ("pump_soft_rout_kohm", pump["soft_rout"] * 1e-3),
+        ("pump_soft_tau_us", pump["soft_tau"] * 1e6),
+        ("pump_medium_rout_ohm", pump["medium_rout"]),
+        ("pump_medium_edges", pump["medium_edges"]),
+        ("pump_full_edges", pump["full_edges"]),
         ("pump_cres_pf", core["cres"] * 1e12),
         ("loadline_residual_mv", pump["residual"] * 1e3),
         ("core_iq_ua", params["core_iq_a"] * 1e6),
         ("enable_v", startup["enable_v"]),
-        ("softstart_tau_us", startup["softstart_tau"] * 1e6),
+        ("softstart_slope_v_us", startup["softstart_slope"] * 1e-6),
+        ("reg_wake_us", wake * 1e6),
+        ("test_load_ua", core["test_load"] * 1e6),
         ("loop_fc_khz", loop["fc"] * 1e-3),
         ("loop_pm_deg", loop["pm"]),
         ("pass_ron_ohm", startup["ron"]),

@@ -20,8 +20,13 @@ SPEC.loader.exec_module(bench)
 PARAMS = {
     "pump_loss_v": 0.05,
     "pump_rout_ohm": 900.0,
-    "pump_soft_rout_ohm": 15e3,
-    "pump_full_delay_s": 2e-6,
+    "pump_soft_loss_v": 0.5,
+    "pump_soft_rout_ohm": 3e3,
+    "pump_soft_tau_s": 1e-6,
+    "pump_medium_loss_v": 0.1,
+    "pump_medium_rout_ohm": 1.5e3,
+    "pump_medium_edges": 12,
+    "pump_full_edges": 20,
     "pump_cres_f": 100e-12,
     "core_iq_a": 40e-6,
     "core_enable_v": 2.9,
@@ -29,7 +34,8 @@ PARAMS = {
     "discharge_vpump_ohm": 8e3,
     "discharge_vreg_ohm": 4e3,
     "vref_v": 1.2,
-    "softstart_tau_s": 1e-6,
+    "softstart_slope_v_s": 0.3e6,
+    "reg_wake_s": 0.5e-6,
     "reg_gain": 2.25,
     "reg_offset_v": 0.01,
     "reg_load_ohm": 50.0,
@@ -38,6 +44,7 @@ PARAMS = {
     "load_cap_f": 200e-12,
     "pg_rise_v": 2.6,
     "pg_fall_v": 2.5,
+    "test_load_a": 100e-6,
 }
 
 
@@ -64,11 +71,28 @@ def test_load_line_fit_refuses_too_few_currents(currents):
         bench.fit_load_line(currents, [3.4] * len(currents))
 
 
-def test_soft_resistance_from_half_rise():
-    capacitance, resistance, v0, enable = 100e-12, 15e3, 3.5, 1e-6
-    time = np.linspace(0, 10e-6, 20001)
-    vpump = np.where(time < enable, 0.0, v0 * (1 - np.exp(-(time - enable) / (resistance * capacitance))))
-    assert bench.soft_resistance(time, vpump, enable, v0, capacitance) == pytest.approx(resistance, rel=1e-3)
+@pytest.mark.parametrize("start", [0.0, 1.6])
+def test_drive_step_recovers_final_value_and_time_constant(start):
+    tau, final, begin, end, period = 1.1e-6, 3.1, 1e-6, 4.2e-6, 100e-9
+    time = np.linspace(0, 6e-6, 60001)
+    ripple = 0.04 * np.sin(2 * np.pi * time / (period / 2))
+    vpump = np.where(time < begin, start, final - (final - start) * np.exp(-(time - begin) / tau)) + ripple
+    found_final, found_tau = bench.drive_step(time, vpump, begin, end, period)
+    assert found_final == pytest.approx(final, abs=5e-3)
+    assert found_tau == pytest.approx(tau, rel=2e-2)
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0, 3.0), (1.0, 2.0, 1.5), (2.0, 2.0, 2.0)])
+def test_three_point_exponential_refuses_other_shapes(values):
+    with pytest.raises(MeasureError):
+        bench.three_point_exponential(values, 1e-6)
+
+
+def test_rising_edges_counted_inside_the_interval():
+    time = np.linspace(0, 1e-6, 100001)
+    clock = np.where((time % 100e-9) < 50e-9, 0.0, 1.8)
+    assert bench.rising_edges(time, clock, 0.9, 0.0, 1e-6) == 10
+    assert bench.rising_edges(time, clock, 0.9, 120e-9, 460e-9) == 4
 
 
 # Crossings and trips
@@ -114,12 +138,11 @@ def test_trip_points_need_both_edges():
 
 # Soft start, loop and dropout
 
-@pytest.mark.parametrize("start", [0.0, 0.076])
-def test_first_order_tau_from_any_start(start):
-    tau, final, enable = 1.28e-6, 1.2, 3e-6
+def test_ramp_slope_of_a_linear_soft_start():
+    slope, final, enable = 0.3e6, 1.2, 3e-6
     time = np.linspace(0, 20e-6, 40001)
-    signal = np.where(time < enable, start, final - (final - start) * np.exp(-(time - enable) / tau))
-    assert bench.first_order_tau(time, signal, enable, final) == pytest.approx(tau, rel=1e-3)
+    signal = np.clip((time - enable) * slope, 0.0, final)
+    assert bench.ramp_slope(time, signal, enable, final) == pytest.approx(slope, rel=1e-3)
 
 
 def test_crossover_of_first_order_loop():
@@ -254,14 +277,14 @@ def compiled(tmp_path_factory):
     return output
 
 
-def simulate(compiled, folder, params, vdd=1.8, iload=100e-6, period_ns=100):
+def simulate(compiled, folder, params, vdd=1.8, iload=100e-6, period_ns=100, test=0):
     params_path = folder / "model.params"
     if params is not None:
         bench.write_params(params_path, params, ["test"])
     wave = folder / "wave.csv"
     result = subprocess.run(
         ["vvp", "-n", str(compiled), f"+jars_params={params_path}", f"+vdd={vdd}", f"+iload={iload}",
-         f"+period_ns={period_ns}", "+enable_ns=1000", "+stop_ns=25000", "+sample_ns=5", f"+wave={wave}"],
+         f"+period_ns={period_ns}", f"+test={test}", "+enable_ns=1000", "+stop_ns=25000", "+sample_ns=5", f"+wave={wave}"],
         capture_output=True, text=True)
     return result, wave
 
@@ -276,10 +299,33 @@ def test_model_settles_at_its_equations(compiled, tmp_path):
     assert vpump[-1] == pytest.approx(expected_vpump, abs=1e-4)
     assert pg[-1] == 1 and pg[time < 3e-6].max() == 0
 
-    # PG rises with VREG through the rising trip, after the full-drive delay
+    # PG rises with VREG through the rising trip, after full drive, the wake-up and the ramp
     rise = parse_printed(result.stdout)["pg_rise_ns"] * 1e-9
     assert bench.value_at(time, vreg, rise) == pytest.approx(2.6, abs=0.01)
-    assert rise > 1e-6 + 2e-6
+    ramp = (2.6 - 0.01 + 50.0 * 100e-6) / 2.25 / 0.3e6
+    expected = 1e-6 + 20 * 100e-9 + 0.5e-6 + ramp + 1 / (2 * math.pi * 1e6)
+    assert rise == pytest.approx(expected, abs=0.05e-6)
+
+
+def test_test_load_stands_in_for_the_load(compiled, tmp_path):
+    loaded, loaded_wave = simulate(compiled, tmp_path, PARAMS)
+    (tmp_path / "test").mkdir()
+    tested, tested_wave = simulate(compiled, tmp_path / "test", PARAMS, iload=0.0, test=1)
+    assert loaded.returncode == 0 and tested.returncode == 0, tested.stdout + tested.stderr
+    _, _, vreg_loaded, _ = bench.read_csv(loaded_wave, ("time", "vpump", "vreg", "pg"))
+    _, _, vreg_tested, _ = bench.read_csv(tested_wave, ("time", "vpump", "vreg", "pg"))
+    assert vreg_tested[-1] == pytest.approx(vreg_loaded[-1], abs=1e-6)
+    assert parse_printed(tested.stdout)["pg_rise_ns"] == pytest.approx(parse_printed(loaded.stdout)["pg_rise_ns"])
+
+
+def test_pump_steps_counted_in_clock_edges(compiled, tmp_path):
+    # A slower clock stretches the soft and medium steps, so PG comes later by the extra edge time
+    fast, _ = simulate(compiled, tmp_path, PARAMS)
+    (tmp_path / "slow").mkdir()
+    slow, _ = simulate(compiled, tmp_path / "slow", PARAMS, period_ns=200)
+    assert fast.returncode == 0 and slow.returncode == 0
+    delay = (parse_printed(slow.stdout)["pg_rise_ns"] - parse_printed(fast.stdout)["pg_rise_ns"]) * 1e-9
+    assert delay == pytest.approx(20 * 100e-9, abs=0.1e-6)
 
 
 def test_model_held_in_dropout(compiled, tmp_path):

@@ -11,6 +11,7 @@ Rpump vp_s vpump 1.2k
 XCRES vpump 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 Ven en_s 0 {vdd}
 Ren en_s en 1k
+Vtest test 0 0
 Vref vref_s 0 {vref}
 Rref vref_s vref 10k
 Ibias 0 ibias {ibias}
@@ -18,7 +19,7 @@ Rbias ibias 0 10meg
 
 * regulator control and core, meters in the divider, the load and the comparator's bias diode
 * FULL is tied to EN, since the pump here is a source at full strength
-XCTL vpump 0 vdd en en 0 ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
+XCTL vpump 0 vdd en en test ibias vref vreg vrefss ibea ibrep ibpg enh dish vok disv loss regctl
 XDUT vpump 0 vdd vrefss ibea ibrep enh dish vok disv vreg vsense pgtap regcore
 Vsense vreg vsense 0
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
@@ -71,6 +72,14 @@ print pgtap_1
 print draw_1
 print diode_1
 print load_1
+
+* the row's load with TEST high, for the test load's current
+let test_level = v(vdd_s)
+alter vtest = $&test_level
+op
+let draw_test = -i(vpump)
+print draw_test
+alter vtest = 0
 
 * the row's load with a lower reference, for the gain from VREF
 alter vref = @VREF_LOW@

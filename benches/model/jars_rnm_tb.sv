@@ -5,6 +5,8 @@ module jars_rnm_tb;
 
     logic clk = 1'b0;
     logic en = 1'b0;
+    logic test = 1'b0;
+    integer test_level;
     real vdd, iload, vpump, vreg;
     logic pg;
     real period_ns, enable_ns, stop_ns, sample_ns;
@@ -12,7 +14,7 @@ module jars_rnm_tb;
     integer wave;
 
     jars_rnm dut (
-        .clk(clk), .en(en), .vdd(vdd), .iload(iload),
+        .clk(clk), .en(en), .test(test), .vdd(vdd), .iload(iload),
         .vpump(vpump), .vreg(vreg), .pg(pg)
     );
 
@@ -27,6 +29,8 @@ module jars_rnm_tb;
             || !$value$plusargs("stop_ns=%f", stop_ns) || !$value$plusargs("sample_ns=%f", sample_ns)
             || !$value$plusargs("wave=%s", wave_path))
             $fatal(1, "jars_rnm_tb: give +vdd +iload +period_ns +enable_ns +stop_ns +sample_ns +wave");
+        if ($value$plusargs("test=%d", test_level))
+            test = test_level != 0;
         if (period_ns <= 0.0 || sample_ns <= 0.0)
             $fatal(1, "jars_rnm_tb: the clock period and the sample step must be positive");
         wave = $fopen(wave_path, "w");

@@ -20,9 +20,9 @@ Rload vpump 0 @RLOAD@
 .ic v(vpump)=0 v(xpump.top1)=0 v(xpump.top2)=0 v(xpump.well1)=0 v(xpump.well2)=0
 
 .control
-save v(vpump) v(full) v(en)
+save v(vpump) v(full) v(en) v(clk) v(@MEDIUM@)
 tran 0.5n @STOP@ 0 0.5n
-wrdata loadline.txt v(vpump) v(full) v(en)
+wrdata loadline.txt v(vpump) v(full) v(en) v(clk) v(@MEDIUM@)
 echo "loadline_done = 1"
 .endc
 .end
