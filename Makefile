@@ -102,3 +102,8 @@ plots: venv
 # The committed picture of the layout
 layout-picture: layout
 	$(PYTHON_EXE) doc/regcore-layout.py build/layout/regcore.gds doc/regcore-layout.png
+
+# Test-mode screen of defect patches at three corners, outside CI, recorded in runs/
+.PHONY: screen
+screen:
+	$(PYTHON) benches/screen.py
