@@ -92,6 +92,7 @@ set event_names = ( step overload pause3 pause10 )
 
 let index = 0
 let plate_restart = -10
+let edge_errors = 0
 foreach name $event_names
   let t0 = event_start[index]
   let t1 = event_release[index]
@@ -117,14 +118,19 @@ foreach name $event_names
 
   * PG edges inside the window
   let inside = (pg_time ge t0) and (pg_time lt t2)
-  let rises = mean((pg_step gt 0)*inside)*last
-  let falls = mean((pg_step lt 0)*inside)*last
+  let rises = floor(mean((pg_step gt 0)*inside)*last + 0.5)
+  let falls = floor(mean((pg_step lt 0)*inside)*last + 0.5)
   echo "pg_rises_{$name} = $&rises"
   echo "pg_falls_{$name} = $&falls"
+
+  * PG must stay high through the load step, and fall and rise once at each other event
+  let expected = (index gt 0)
+  let edge_errors = edge_errors + abs(rises - expected) + abs(falls - expected)
   let index = index + 1
 end
 
 * worst over the restarts that follow a loss of VPUMP
 echo "plate_fwd_restart_v = $&plate_restart"
+echo "pg_edge_errors = $&edge_errors"
 .endc
 .end
