@@ -2,7 +2,7 @@
 
 Command: `make`, then `signoff sim signoff/jars.toml recovery --corner C --at iload=1e-4` for C in typical, slow and fast, on the design of commit a562d26 (regulator core extracted from its layout, capacitance only; the other blocks as schematics). Each run took about 7 min on one thread. The deck is the recovery bench: EN at 1 us, the load steps from 100 uA to 0 at 13 us and back at 19 us (10 ns edges), a 1 kohm overload on VREG from 25 us to 30 us, and CLK held low from 46.07 us to 49.07 us and from 65.07 us to 75.07 us, with EN high throughout. Each event's window runs from its start to the start of the next event (the last to 91 us), and its time back within 2% is counted from its release.
 
-The run at the slow corner with TEST high could not be made on this design, because its analog top level had no TEST pin and no test load. The first run of the bench at the slow corner with TEST high is in the record of the repaired design.
+The design had no TEST pin on its analog top level and no test load. The run at the slow corner with TEST high was therefore made on commit 55611e7, which only wires TEST to the regulator's control, where it switches nothing: `--corner slow --at iload=0 --at test=1` is a run at no load, and its figures are in the last section.
 
 | Figure | Typical | Slow | Fast | Own limit |
 |---|---|---|---|---|
@@ -39,3 +39,17 @@ The run at the slow corner with TEST high could not be made on this design, beca
 - Every restart after the overload and after both pauses is at full drive on a drained VPUMP, and a top plate rises 0.46 V to 0.76 V over its well.
 - VREG overshoots to 2.99 V to 3.58 V after every release and restart, with PG high, and the load step takes VREG outside 2.741 V to 2.863 V at every corner.
 - VREG had not reached its final value when the events began (2.762 V to 2.768 V at 11 us to 13 us), because the soft start's RC from VREF has a time constant of about 1.3 us.
+
+## Slow corner with TEST high and no test load
+
+Commit 55611e7, `signoff sim signoff/jars.toml recovery --corner slow --at iload=0 --at test=1`. With no test load this is the bench at no load, and the load step changes nothing.
+
+| Event | VREG highest (V) | VREG lowest (V) | Lowest VPUMP (V) | Top-plate bias (V) | VREF step (mV) | Back within 2% (us) | PG rises, falls |
+|---|---|---|---|---|---|---|---|
+| Enable | | | | 0.232 | 165.9 | | |
+| Load step | 2.8004 | 2.7942 | 3.338 | -0.121 | 0.75 | 0 | 0, 0 |
+| Overload | 3.3437 | 0.4740 | 1.475 | 0.578 | 15.0 | still out at 46 us | 1, 1 |
+| 3 us pause | 2.8164 | 2.5321 | 2.671 | 0.362 | 10.8 | 0.46 | 1, 1 |
+| 10 us pause | 3.3421 | 1.9182 | 1.915 | 0.454 | 14.4 | still out at 91 us | 1, 1 |
+
+VREF pin current with EN low 16.45 uA. With no load the divider alone discharges the 200 pF, so after the overload and the 10 us pause VREG stays above its 2% band until the end of the window.
