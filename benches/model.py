@@ -51,10 +51,8 @@ DROP_WINDOW = (23e-6, 24e-6)
 SOFTSTART_LEVELS = (0.3, 0.8)
 REFERENCE_STEP = 0.9
 
-# The clock generator's net that rises with medium drive, and the fractions of each drive step at
-# which its exponential is sampled, each sample the mean of one clock period
+# The clock generator's net that rises with medium drive
 MEDIUM_NET = "xclock.medium"
-STEP_SAMPLES = (0.1, 0.55, 1.0)
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -152,30 +150,33 @@ def ramp_slope(time, signal, start, final, levels=SOFTSTART_LEVELS):
     return (high - low) / (second - first)
 
 
-def three_point_exponential(values, spacing):
-    """Final value and time constant of an exponential from three samples at equal spacing."""
-    first, second, third = values
-    curvature = first + third - 2 * second
-    if curvature == 0 or (second - first) * (third - second) <= 0:
-        raise MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} V do not follow one exponential")
-    final = (first * third - second * second) / curvature
-    ratio = (first - final) / (second - final)
-    if ratio <= 1:
-        raise MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} V do not settle")
-    return final, spacing / math.log(ratio)
+def exponential_fit(time, values, start):
+    """Final value and time constant of values = final + a exp(-(time - start) / tau), by least squares.
+
+    The time constant is searched on a grid and the final value and amplitude solved at each point, so a
+    step that has already settled still gives its final value.
+    """
+    time, values = measure._arrays(time, values, points=3)
+    span = time[-1] - start
+    if span <= 0:
+        raise MeasureError("the samples end before the step starts")
+    best = None
+    for tau in np.logspace(math.log10(span / 200), math.log10(span * 20), 2000):
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - start) / tau)])
+        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        error = float(np.sum((basis @ solution - values) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(solution[0]), float(tau))
+    return best[1], best[2]
 
 
-def drive_step(time, vpump, start, stop, period, fractions=STEP_SAMPLES):
-    """Final value and time constant of VPUMP over one drive step, from three one-period means."""
+def drive_step(time, vpump, start, stop, period):
+    """Final value and time constant of VPUMP over one drive step, from its mean over each clock period."""
     if stop - start < 3 * period:
         raise MeasureError(f"a drive step of {(stop - start) * 1e6:.2f} us is too short to fit")
-    centres = [start + fraction * (stop - start) for fraction in fractions]
-    centres[-1] = stop - period / 2
-    centres[0] = max(centres[0], start + period / 2)
-    spacing = (centres[2] - centres[0]) / 2
-    centres[1] = centres[0] + spacing
-    values = [measure.window_mean(time, vpump, centre - period / 2, centre + period / 2) for centre in centres]
-    return three_point_exponential(values, spacing)
+    centres = np.arange(start + period / 2, stop - period / 2 + 1e-15, period)
+    means = [measure.window_mean(time, vpump, centre - period / 2, centre + period / 2) for centre in centres]
+    return exponential_fit(centres, np.array(means), start)
 
 
 def rising_edges(time, signal, level, start, stop):

@@ -82,10 +82,15 @@ def test_drive_step_recovers_final_value_and_time_constant(start):
     assert found_tau == pytest.approx(tau, rel=2e-2)
 
 
-@pytest.mark.parametrize("values", [(1.0, 2.0, 3.0), (1.0, 2.0, 1.5), (2.0, 2.0, 2.0)])
-def test_three_point_exponential_refuses_other_shapes(values):
+def test_exponential_fit_of_a_settled_step_gives_its_level():
+    time = np.linspace(0, 2e-6, 21)
+    final, _ = bench.exponential_fit(time, np.full_like(time, 3.48), 0.0)
+    assert final == pytest.approx(3.48, abs=1e-9)
+
+
+def test_exponential_fit_refuses_too_few_samples():
     with pytest.raises(MeasureError):
-        bench.three_point_exponential(values, 1e-6)
+        bench.exponential_fit(np.array([0.0, 1e-6]), np.array([1.0, 2.0]), 0.0)
 
 
 def test_rising_edges_counted_inside_the_interval():
