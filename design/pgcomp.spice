@@ -27,19 +27,21 @@ XM7 ABOVE X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17 $
 * A threshold detector on VDD plus a PMOS threshold moved 0.45 V over the crossings of the
 * supply, process and temperature ranges, so VPUMP is divided and compared with the reference
 * instead, by a small comparator that runs from VDD and so still works while VPUMP is low.
-XRF VPUMP VPF GND sky130_fd_pr__res_high_po w=0.69 l=106 $ about 50 kohm, with XCF a 60 ns filter against the pump's 20 MHz ripple
-XCF VPF GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, leaves about 10 mV of 80 mV ripple; bottom plate on GND
-XRT1 VPF DT1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 10 units of about 50 kohm above the tap, 3 uA from VPUMP at 3 V
+* Each pump edge steps VPUMP by about 150 mV within 5 ns near the gate, so the divider is
+* filtered ahead of the tap and the hysteresis switch sits below XCF, where it reaches the tap at once.
+XRF1 VPUMP VF1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ three units of about 50 kohm ahead of XCF, about 127 kohm with the string below, a 160 ns filter
+XRF2 VF1 VF2 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ filter unit
+XRF3 VF2 VPF GND sky130_fd_pr__res_high_po w=0.69 l=106 $ filter unit
+XCF VPF GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, leaves about 8 mV of 160 mV ripple at 20 MHz and 16 mV at 10 MHz; bottom plate on GND
+XRT1 VPF DT1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 8 units from the filter to the tap, 11 in all above it, 3 uA from VPUMP at 3 V
 XRT2 DT1 DT2 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT3 DT2 DT3 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT4 DT3 DT4 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT5 DT4 DT5 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT6 DT5 DT6 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT7 DT6 DT7 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRT8 DT7 DT8 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRT9 DT8 DT9 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRT10 DT9 DTAP GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRB1 DTAP DB1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 8 units below the tap, so the gate opens near 1.2 V x 18/8, 2.85 V with the filter's drop
+XRT8 DT7 DTAP GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
+XRB1 DTAP DB1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 8 units below the tap, so the gate opens near 1.2 V x 19/8 plus the comparator's switched offset, 2.93 V
 XRB2 DB1 DB2 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB3 DB2 DB3 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB4 DB3 DB4 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
@@ -47,22 +49,40 @@ XRB5 DB4 DB5 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB6 DB5 DB6 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB7 DB6 DB7 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB8 DB7 DB8 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRH DB8 GND GND sky130_fd_pr__res_high_po w=0.69 l=53 $ half a unit, shorted while the pump is low, so the gate closes near 1.2 V x 18.5/8.5, 2.75 V
-XMH DB8 PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, small against half a unit
+XRH DB8 GND GND sky130_fd_pr__res_high_po w=0.69 l=79.5 $ three quarters of a unit, shorted while the pump is low, so the gate closes near 1.2 V x 19.75/8.75, 2.71 V
+XMH DB8 PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, small against three quarters of a unit
+
+* filter the reference
+* The main comparator's input pair couples each pump edge onto INN as a spike of about 10 mV,
+* which this comparator would otherwise take as a step of the tap.
+XRR1 INN RR1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ four units, 200 kohm, carry only gate current
+XRR2 RR1 RR2 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ reference filter unit
+XRR3 RR2 RR3 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ reference filter unit
+XRR4 RR3 REFF GND sky130_fd_pr__res_high_po w=0.69 l=106 $ reference filter unit
+XCR REFF GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, with XRR1 to XRR4 a 100 ns filter; bottom plate on GND
 
 * comparator of the tap against the reference
-XMC1 CX INN CS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so the tail keeps its headroom at 1.2 V in from a 1.71 V supply, cold
+XMC1 CX REFF CS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so the tail keeps its headroom at 1.2 V in from a 1.71 V supply, cold
 XMC2 CY DTAP CS GND sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMC1
 XMC3 CX CX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, leaves the input pair out of triode at the slow corner
 XMC4 CY CX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output, CY falls once the tap passes the reference
 XMC5 CS VDD CT GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two long devices in series from VDD sink about 1 uA, with no bias from VPUMP
 XMC6 CT VDD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tail stack
 
+* switched offset while the pump is low
+* It is driven from the buffered PUMPLOW, so that it switches together with the gate's output
+* and not at the threshold of a PMOS on the slow PUMPOK node, where a pump edge could toggle
+* PUMPLOW before the offset has moved.
+XMC7 CY CX CH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMC4, moves the opening level about 25 mV up at the tap
+XMC8 CH OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on while the gate is closed
+
 * buffer to PUMPLOW
 XMO1 PUMPOK CY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMO2 PUMPOK CY GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 XMO3 PUMPLOW PUMPOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMO4 PUMPLOW PUMPOK GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+XMO5 OPEN PUMPLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XMO6 OPEN PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * level shift to VDD
 XML1 BELOW ABOVE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ thick gate takes VPUMP

@@ -59,3 +59,5 @@ The gate is now a comparator of VPUMP against the reference. A divider of 18.5 u
 Two first cuts failed on the way. With standard-threshold devices the input pair ran in triode at the slow corner and the gate closed at 2.594 V. With the filter capacitor on the divider's tap instead of ahead of the divider, the hysteresis step reached the tap only through its 230 ns time constant, and PG toggled four to six times in each sag at typical and at the fast crossings.
 
 Figures from `signoff sim build/crossings/jars-crossings.toml pgcomp pgcomp_sag pgcomp_trip --samples 0` at the three corners and five crossings (schematic): the gate closes at 2.762 V to 2.784 V and opens at 2.861 V to 2.882 V, with two edges in each sag and every power-good row met.
+
+The note "Pump edges at the VPUMP-low gate" describes a later change to the gate's filters and hysteresis, made for the steps of the ripple under an overload.
