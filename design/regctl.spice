@@ -14,14 +14,29 @@ XMBD IBIAS IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps
 XMBEA ib_s1 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ 2.5 uA to the amplifier
 XMSEA IBEA EN ib_s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch, small drop
 XMBPG IBPG IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=4 ad=0.8 as=0.8 pd=4.2 ps=4.2 $ 2 uA to the power-good comparator, not switched, so its decision is still valid when EN rises again
-XMBDT ib_s3 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 pd=2.6 ps=2.6 $ 1 uA sink for the VPUMP detector
-XMSDT VOK EN ib_s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch
-XMRDT VOK DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears the detector while EN is low, so that every enable waits for VPUMP as a start from cold does; thick oxide, since VOK swings to VPUMP
+XMBDT ib_s3 ref_d GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink for the VPUMP detector, a copy of its reference PMOS's current; thin oxide, since XMSDT keeps its drain near 1 V
+XMSDT det_out EN ib_s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch
+XMRDT det_out DISV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ clears the detector while EN is low, so that every enable waits for VPUMP as a start from cold does; thick oxide, since det_out swings to VPUMP
 XMBPB ib_s4 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 pd=2.6 ps=2.6 $ 1 uA through the core's replica of the pass device
 XMSPB IBREP EN ib_s4 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch; with EN low the replica carries nothing and the gate rises to VPUMP
 
-* VPUMP detector, conducts once VPUMP exceeds VDD by a PMOS threshold
-XMDET VOK VDD VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9 $ trips near VDD + |Vtp|, above the pump's soft-start plateau
+* VPUMP detector
+* The sink copies the current of XMDREF, whose gate sees VDD, so XMDET trips where VPUMP - det_gate equals VDD. XRHYS holds det_gate about 0.35 V below VDD, and 0.2 V lower still while VOK is high. VOK then rises near 2 VDD - 0.35 V and falls near 2 VDD - 0.55 V, which follows the pump's output over the corners, where a trip at VDD + |Vtp| would lie 0.5 V to 1 V below it.
+XMDREF ref_d DISV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ matched to XMDET, long L against the channel-length modulation of their unequal drains; off while EN is low
+XMDDI ref_d ref_d GND GND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for XMBDT, low Vgs keeps XMDREF saturated
+XMDET det_out det_gate VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ matched to XMDREF
+XRHYS VDD det_gate GND sky130_fd_pr__res_high_po w=0.69 l=529 $ about 250 kohm
+XMBOF ib_s6 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1.36 l=4 ad=0.68 as=0.68 pd=3.48 ps=3.48 $ 1.7 uA, 0.35 V in XRHYS, so the rising trip lies below the pump's unloaded output and below 2 VDD - 0.29 V of the search's headroom copies
+XMSOF det_gate EN ib_s6 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ enable switch
+XMBHY ib_s5 IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=4 ad=0.36 as=0.36 pd=2.6 ps=2.6 $ 0.9 uA, 0.2 V of hysteresis in XRHYS, over twice the pump's ripple
+XMSHY det_gate VOK ib_s5 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ on while VOK is high; thick oxide, since VOK swings to VPUMP
+
+* buffer the detector onto VOK
+* det_out carries only the detector's few microamps, so it stays lightly loaded and the core's wiring hangs on VOK instead. The first inverter switches high, about a threshold below VPUMP, so a falling VPUMP is seen early.
+XMVKP1 vok_b det_out VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ strong against the NMOS, for a high switching point
+XMVKN1 vok_b det_out GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, for a high switching point
+XMVKP2 VOK vok_b VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ drives the core's VOK wiring in a few nanoseconds
+XMVKN2 VOK vok_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ drives the core's VOK wiring in a few nanoseconds
 
 * loss of VPUMP at VDD level, for the clock generator's re-entry of soft drive
 XMLSP LOSS VOK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ thick oxide, since VOK swings to VPUMP
@@ -35,11 +50,15 @@ XMOKN nok_v VOK ok_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 
 XMOKG ok_mid FULL GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the unit width
 
 * internal enable, latched once EN is high and the start condition holds
-* en_v = not(DISV or (nok_v and dis_v)), so a dip of VPUMP under load never restarts the soft start
+* en_v = not(DISV or full_b or (nok_v and dis_v)). A dip of VPUMP under load never restarts the soft start, but a loss of VPUMP does, because the clock generator then drops FULL until its soft and medium drive have run again.
+XMNR9 full_b FULL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+XMNR10 full_b FULL GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
 XMNR1 nr_m DISV VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
-XMNR2 en_v nok_v nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
-XMNR5 en_v dis_v nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, holds en_v once set
+XMNR7 nr_f full_b nr_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMNR2 en_v nok_v nr_f VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up
+XMNR5 en_v dis_v nr_f VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel pull-up, holds en_v once set
 XMNR3 en_v DISV GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ EN low clears the latch
+XMNR8 en_v full_b GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ FULL low clears the latch
 XMNR4 en_v nok_v nr_n GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down, twice the unit width
 XMNR6 nr_n dis_v GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-down, twice the unit width
 XMI2P dis_v en_v VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the shifter and the soft-start switch
@@ -61,5 +80,8 @@ Cw_ss VREFSS GND 10f $ estimate: wiring
 Cw_enh ENH GND 5f $ estimate: route to the core
 Cw_dish DISH GND 5f $ estimate: route to the core
 Cw_vok VOK GND 5f $ estimate: route to the core
+Cw_det_gate det_gate GND 5f $ estimate: wiring of the detector's gate
+Cw_det_out det_out GND 3f $ estimate: wiring of the detector's output
+Cw_loss LOSS GND 10f $ estimate: route to the clock generator
 Cw_disv DISV GND 10f $ estimate: route to the discharge switches and the core
 .ends regctl
