@@ -1,7 +1,5 @@
 * Regulator control
 .subckt regctl VPUMP GND VDD EN FULL TEST IBIAS VREF VREG VREFSS IBEA IBREP IBPG ENH DISH VOK DISV LOSS
-+ r_ss=53.95
-* r_ss comes from the corner-based search in runs/size-ea.log.
 
 * enable inverter and output discharge, VDD domain
 XMI1P DISV EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the discharge switches and the core's clamps
@@ -70,10 +68,72 @@ XMLS2 ENH dis_v GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps
 XMLS3 DISH ENH VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ weak cross-coupled load
 XMLS4 ENH DISH VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ weak cross-coupled load
 
-* soft start on the reference
-XRSS VREF VREFSS GND sky130_fd_pr__res_high_po w=0.69 l={(r_ss*1000-409)*0.689/325-0.247} $ with the 10 kohm source and 20 pF it sets the reference's rise
+* soft-start capacitor and its discharge
 XCSS VREFSS GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, keeps its kT/C noise near 14 uV rms
 XMSS VREFSS dis_v GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ holds the reference at ground until enabled
+
+* pair of VREF and VREFSS
+* The tail is never switched, because a tail that turns on kicks the inputs' gate charge into VREF, and a 10 kohm source turns 0.2 uA into 2 mV.
+* VREF reaches its gate through an RC, so the kick that remains when VREFSS is emptied stays off the pin.
+* Every ratio here is made of separate unit devices, because the kit's width bins make a 6 um PMOS carry about 2.8 times a 1 um one.
+XRCF VREF cmp_r GND sky130_fd_pr__res_high_po w=0.69 l=210.9 $ 100 kohm, the same unit as XRSS
+XCCF cmp_r GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about twenty times the gate it feeds
+XMCT cmp_t IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=4 ad=0.4 as=0.4 pd=2.6 ps=2.6 $ about 0.86 uA from IBIAS
+XMCA cmp_d cmp_r cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ unit, long and narrow so the current moves over some 0.3 V of VREFSS
+XMCB1 cmp_o VREFSS cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of five units, so the VREF side keeps a sixth of the tail at VREFSS = VREF
+XMCB2 cmp_o VREFSS cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of five units, so the VREF side keeps a sixth of the tail at VREFSS = VREF
+XMCB3 cmp_o VREFSS cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of five units, so the VREF side keeps a sixth of the tail at VREFSS = VREF
+XMCB4 cmp_o VREFSS cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of five units, so the VREF side keeps a sixth of the tail at VREFSS = VREF
+XMCB5 cmp_o VREFSS cmp_t GND sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ one of five units, so the VREF side keeps a sixth of the tail at VREFSS = VREF
+XMCD cmp_d cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode of the VREF side's current
+
+* ramp, eight times the VREF side's current
+* It runs at about 6.5 uA (0.33 V/us) until VREFSS is some 0.35 V below VREF, then slows to a fifth by the handover.
+* The slow end matters, because a ramp that stops at full rate makes the output overshoot at the fast corner with no load.
+XMSO1 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO2 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO3 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO4 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO5 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO6 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO7 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+XMSO8 ss_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of eight units
+* The ramp switch takes hand_v itself, so a latch that rests halfway in an operating point still runs the ramp and VREFSS never floats.
+XMSE ss_o dis_v ss_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while disabled, so the mirror draws nothing while VREFSS is held at ground
+XMSR ss_p hand_v VREFSS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once handed over; longer than minimum so that it leaks no more than 0.1 nA into VREFSS when hot
+
+* handover comparator, trips once the VREFSS side carries four times the VREF side's current
+* With the pair's 1:5 this is 8 mV to 11 mV below VREF.
+XMCM1 cmp_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of four units
+XMCM2 cmp_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of four units
+XMCM3 cmp_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of four units
+XMCM4 cmp_o cmp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one of four units
+XMCIP trip_v cmp_o VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMCIN trip_v cmp_o GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+
+* handover latch, cleared by dis_v
+* hand_v = nor(dis_v, nhand_v), nhand_v = nor(trip_v, hand_v)
+XMHA1 hand_m dis_v VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMHA2 hand_v nhand_v hand_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMHA3 hand_v dis_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum NOR
+XMHA4 hand_v nhand_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum NOR
+XMHB1 nhand_m trip_v VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMHB2 nhand_v hand_v nhand_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pull-up
+XMHB3 nhand_v trip_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum NOR
+XMHB4 nhand_v hand_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum NOR
+
+* handover from VREF through 100 kohm
+* The switch follows hand_v alone, so dis_v opens it before XMSS has moved VREFSS, whatever the comparator says.
+* It sits at the capacitor's end, so its charge injection meets the resistor before it reaches VREF.
+XMWP hand_b hand_v VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMWN hand_b hand_v GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum inverter
+XRSS VREF ss_r GND sky130_fd_pr__res_high_po w=0.69 l=210.9 $ 100 kohm, so a handover 10 mV short of VREF moves VREF by under 1 mV through a 10 kohm source
+XMSW ss_r hand_b VREFSS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 kohm on, 9 kohm at the slow corner, small beside XRSS
+XCSR ss_r GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, absorbs the switch's charge at both edges, which alone moved VREF by 4 mV
+
+* test load on VREG, 100 uA while TEST is high
+XMTL tl_s IBIAS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 ad=40 as=40 pd=161 ps=161 $ ten times XMBD
+XMTS VREG TEST tl_s GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41 $ switch and cascode, thick oxide since VREG reaches 3.4 V; wide for 1.71 V of drive
 
 * wire loads
 Cw_ss VREFSS GND 10f $ estimate: wiring

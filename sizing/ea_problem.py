@@ -10,7 +10,7 @@ from sizing.cbd import Parameter, Requirement
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design"
 
-# Search space: the amplifier's sizes, the two loop capacitors of the post-regulator and the soft start's resistor
+# Search space: the amplifier's sizes and the two loop capacitors of the post-regulator
 params = [
     Parameter("w_in", 2.0, 40.0, 10.0, log=True, subckt="ea"),
     Parameter("l_in", 0.5, 4.0, 2.0, log=True, subckt="ea"),
@@ -22,7 +22,6 @@ params = [
     Parameter("rz", 10.0, 300.0, 80.0, log=True, subckt="ea"),
     Parameter("c_gate", 5.0, 20.0, 10.0, subckt="postreg"),
     Parameter("c_ff", 1.0, 10.0, 4.0, log=True, subckt="postreg"),
-    Parameter("r_ss", 20.0, 150.0, 50.0, log=True, subckt="regctl"),
 ]
 
 # Design targets, with margin over the specification's rows
@@ -248,5 +247,5 @@ def area(values):
     gates += 2 * values["w_ld"] * values["w_p2"] / values["w_t"] * values["l_ld"]
     gates += (2 + values["w_t"] + values["w_p2"]) * 4.0
     capacitors = (values["cc"] + values["c_gate"] + values["c_ff"]) * 500.0
-    resistors = (values["rz"] + values["r_ss"]) * 1e3 / 325.0 * 0.69 * 0.69 * 3
+    resistors = values["rz"] * 1e3 / 325.0 * 0.69 * 0.69 * 3
     return gates + capacitors + resistors
