@@ -21,10 +21,9 @@ Ren en_s en 1k
 * TEST high, as the logic below sees it
 Rtest vdd test 1k
 
-* the IP and its load
+* the IP, loaded by its own 100 uA test load while TEST is high
 XJARS vdd 0 clk en test vref ibias vreg pg jars
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
-Rload vreg 0 {2.8/max(iload,1e-12)}
 Cpg pg 0 10f
 
 * test mode in Icarus, TEST high, window 0 to 1023

@@ -12,7 +12,13 @@ XMB2 ABOVE IB VPUMP VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=1 as=1 pd=5 p
 
 * input pair
 XM1 X INP TAIL VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ near weak inversion, area for offset
-XM2 Y INN TAIL VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ matches XM1
+XM2 Y INF TAIL VPUMP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41 $ matches XM1
+
+* reference isolation
+* The input pair's gate sits over a well on VPUMP, and a collapse of VPUMP couples some tenths of a picocoulomb
+* through it. Taken straight from VREF this moved the pin by 16 mV to 29 mV through a 10 kohm source.
+XRIN INN INF GND sky130_fd_pr__res_high_po w=0.69 l=1054 $ about 500 kohm, carries only gate current
+XCIN INF GND sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF holds the coupled charge, so it leaks back into VREF over about 2 us
 
 * cross-coupled load
 XM3 X X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9 $ unit load diode, 16 um2 keeps its offset near 2 mV
