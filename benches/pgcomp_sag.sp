@@ -19,11 +19,11 @@ XNB0 nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 XNB1 ib nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 
 * hold the tap at 2.8 V in VREG terms during the first and third sags
-* During the second, VREG follows VPUMP down 0.17 V below it, so it is near 2.56 V, inside the
+* During the second, VREG follows VPUMP down 0.12 V below it, so it is near 2.56 V, inside the
 * hysteresis, when VPUMP reaches the VPUMP-low gate.
 Vref refsrc 0 {vref}
 Rref refsrc inn 10k
-Btap tapsrc 0 v = (time < 67u || time > 133u ? 2.8 : min(2.8, v(sag) - 0.17)) * 13 / 28
+Btap tapsrc 0 v = (time < 67u || time > 133u ? 2.8 : min(2.8, v(sag) - 0.12)) * 13 / 28
 Rtap tapsrc inp 10k
 
 Venable en 0 {vdd}

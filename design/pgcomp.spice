@@ -41,7 +41,7 @@ XRT5 DT4 DT5 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT6 DT5 DT6 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT7 DT6 DT7 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRT8 DT7 DTAP GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRB1 DTAP DB1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 8 units below the tap, so the gate opens near 1.2 V x 19/8 plus the comparator's switched offset, 2.93 V
+XRB1 DTAP DB1 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ 8 units below the tap, so the gate opens near 1.2 V x 19/8, 2.85 V
 XRB2 DB1 DB2 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB3 DB2 DB3 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB4 DB3 DB4 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
@@ -49,8 +49,8 @@ XRB5 DB4 DB5 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB6 DB5 DB6 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB7 DB6 DB7 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
 XRB8 DB7 DB8 GND sky130_fd_pr__res_high_po w=0.69 l=106 $ divider unit
-XRH DB8 GND GND sky130_fd_pr__res_high_po w=0.69 l=79.5 $ three quarters of a unit, shorted while the pump is low, so the gate closes near 1.2 V x 19.75/8.75, 2.71 V
-XMH DB8 PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, small against three quarters of a unit
+XRH DB8 GND GND sky130_fd_pr__res_high_po w=0.69 l=106 $ one unit, shorted while the pump is low, so the gate closes near 1.2 V x 20/9, 2.67 V, and its hysteresis exceeds the 160 mV of ripple
+XMH DB8 PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm, small against one unit
 
 * filter the reference
 * The main comparator's input pair couples each pump edge onto INN as a spike of about 10 mV,
@@ -69,20 +69,11 @@ XMC4 CY CX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMC5 CS VDD CT GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two long devices in series from VDD sink about 1 uA, with no bias from VPUMP
 XMC6 CT VDD GND GND sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tail stack
 
-* switched offset while the pump is low
-* It is driven from the buffered PUMPLOW, so that it switches together with the gate's output
-* and not at the threshold of a PMOS on the slow PUMPOK node, where a pump edge could toggle
-* PUMPLOW before the offset has moved.
-XMC7 CY CX CH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMC4, moves the opening level about 25 mV up at the tap
-XMC8 CH OPEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on while the gate is closed
-
 * buffer to PUMPLOW
 XMO1 PUMPOK CY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMO2 PUMPOK CY GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 XMO3 PUMPLOW PUMPOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMO4 PUMPLOW PUMPOK GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
-XMO5 OPEN PUMPLOW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-XMO6 OPEN PUMPLOW GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 
 * level shift to VDD
 XML1 BELOW ABOVE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ thick gate takes VPUMP
