@@ -22,7 +22,7 @@ module logic_tb;
     localparam int GAP_CYCLES = 20;
 
     // Windows sit round the model's count at typical
-    localparam int WINDOW_COUNT = 82;
+    localparam int WINDOW_COUNT = 94;
     localparam real HEAVY_LOAD = 5.0e-3;
 
     logic       clk = 1'b0;
