@@ -18,11 +18,11 @@ The first ratios were set by width alone. A 6 um PMOS carried 2.76 uA for 1 uA i
 
 A ramp that ran at full rate up to the handover overshot. In the same core testbench at the fast corner with no load the output peaked at 2.8306 V, against 2.8050 V with the former RC soft start. The output starts 1.5 us to 2 us behind the reference and catches up only after the ramp has stopped, and the loop then overshoots by about 28 mV, which the RC hid because its reference was still 25 mV short of its final value at that moment. A faster linear ramp made it worse (2.858 V with twice the current). The narrow, long pair now slows the ramp over the last 0.35 V, and the whole circuit peaks at 2.8156 V at the fast corner with no load (hand-run copy of the pump testbench, extracted core).
 
-## What still moves VREF
+## VREF moved by the power-good comparator
 
-The power-good comparator takes VREF on the gate of its PMOS input pair, whose source and well follow VPUMP. When the pump starts and whenever VPUMP collapses, that gate moves VREF by more than 2 mV. The regulator control alone moves it by less than 0.8 mV, which you can see by feeding the comparator's reference from a separate 1.2 V source in a copy of the recovery bench.
+The power-good comparator took VREF on the gate of its PMOS input pair, whose source and well follow VPUMP, and the recovery testbench still failed its VREF rows after the soft start was repaired. Feeding the comparator's reference from a separate 1.2 V source in a hand-run copy of the recovery testbench showed the split.
 
-| Window | Recovery bench (mV) | Comparator on its own source (mV) |
+| Window | Recovery testbench (mV) | Comparator on its own source (mV) |
 |---|---|---|
 | EN to the first event | 3.34 | 0.77 |
 | Load step | 1.85 | 0.28 |
@@ -30,4 +30,4 @@ The power-good comparator takes VREF on the gate of its PMOS input pair, whose s
 | 3 us clock pause | 16.51 | 0.22 |
 | 10 us clock pause | 29.37 | 0.48 |
 
-Both columns come from the recovery bench at typical, 100 uA and TEST low (2026-12-25, extracted core, schematic of regctl), the second from a hand-run copy. The comparator's reference needs the same isolation as the soft start's pair, for example a copy of VREF through a resistor and capacitor inside the comparator.
+Both columns come from the recovery testbench at typical, 100 uA and TEST low (2026-12-25, extracted core, schematic of regctl), the second from a hand-run copy. The comparator's reference input now reaches its input pair through 500 kohm with 4 pF to ground, so the charge that VPUMP couples through the pair stays on the 4 pF and leaks back into VREF over about 2 us. The recovery testbench at typical then moved VREF by 0.69 mV after EN, 0.26 mV in the load step, 0.70 mV in the overload and 0.70 mV in each clock pause (`signoff sim signoff/jars.toml recovery --corner typical --at iload=1e-4 --at test=0`, 2026-12-26).
