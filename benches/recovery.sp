@@ -42,7 +42,7 @@ Bover vreg 0 i = v(vreg)*v(over_on)/1k
 
 .control
 save v(vdd_s) v(vref_s) v(vreg) v(pg) v(vref) v(xjars.vpump) v(xjars.xdbl.top1) v(xjars.xdbl.top2) v(xjars.xdbl.well1) v(xjars.xdbl.well2)
-tran 0.5n 91u 0 0.5n
+tran 0.5n 91u 0 1n
 
 let half = v(vdd_s)[0]/2
 let vref_nominal = v(vref_s)[0]

@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import json
 import re
 import shutil
 import subprocess
@@ -16,8 +17,8 @@ WORK = ROOT / "build" / "screen"
 CORNERS = ("typical", "slow", "fast")
 
 # Pass window of the count, as the datasheet gives it
-WIN_LO = 0
-WIN_HI = 1023
+WIN_LO = 85
+WIN_HI = 105
 
 # The co-simulation ends 37 us after its first EN, so a PG that has not risen by then means a count past 370
 STOP_CYCLES = 370
@@ -98,7 +99,7 @@ def verdict(found):
     return "PASS" if WIN_LO <= found["count"] <= WIN_HI else "FAIL"
 
 
-def report(results, descriptions, path, started):
+def report(results, descriptions, path, started, finished):
     good = results["good"]
     lines = [
         f"# Test-mode screen, {datetime.date.today().isoformat()}",
@@ -109,7 +110,7 @@ def report(results, descriptions, path, started):
         "and fast corners, with TEST high and the test load as the only load. The count is that of the first start "
         "from a discharged circuit (EN at 1 us). PASS follows the datasheet's window of "
         f"{WIN_LO} to {WIN_HI} cycles: the die passes when PG rose and the count lies in the window. "
-        f"Wall time {(datetime.datetime.now() - started).total_seconds() / 60:.0f} min.",
+        f"Wall time {(datetime.datetime.fromisoformat(finished) - started).total_seconds() / 60:.0f} min.",
         "",
         "| Die | " + " | ".join(f"{corner} count | {corner} PG (us) | {corner}" for corner in CORNERS) + " | Caught |",
         "|---|" + "---|---|---|" * len(CORNERS) + "---|",
@@ -125,6 +126,10 @@ def report(results, descriptions, path, started):
         lines.append(f"| {name} | " + " | ".join(cells) + f" | {caught} |")
     lines += ["", "## Defects", ""]
     for name, text in descriptions.items():
+        if name == "design":
+            lines.insert(4, f"The design screened is commit {text}.")
+            lines.insert(5, "")
+            continue
         lines.append(f"- {name}: {text}")
     lines += ["", "## Notes", ""]
     for name, found in results.items():
@@ -145,7 +150,17 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="dies built and simulated at once")
     parser.add_argument("--only", nargs="*", help="defect names to run, besides the good die")
     parser.add_argument("--report", default=str(ROOT / "runs" / f"screen-{datetime.date.today().isoformat()}.md"))
+    parser.add_argument("--report-only", action="store_true", help="write the report again from the last run's results")
     args = parser.parse_args()
+    cache = WORK / "results.json"
+
+    if args.report_only:
+        if not cache.is_file():
+            sys.exit(f"screen: no results in {cache}; run the screen first")
+        saved = json.loads(cache.read_text())
+        report(saved["results"], saved["descriptions"], Path(args.report),
+               datetime.datetime.fromisoformat(saved["started"]), saved["finished"])
+        return
 
     for tool in ("signoff", "ngspice", "iverilog", "magic", "patch", "make"):
         if shutil.which(tool) is None:
@@ -172,7 +187,13 @@ def main():
         for failure in failures:
             log(f"FAILED: {failure}")
         sys.exit(1)
-    report(results, descriptions, Path(args.report), started)
+    finished = datetime.datetime.now().isoformat()
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    descriptions = {"design": commit, **descriptions}
+    cache.write_text(json.dumps({"results": results, "descriptions": descriptions,
+                                 "started": started.isoformat(), "finished": finished}, indent=1))
+    report(results, descriptions, Path(args.report), started, finished)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B9 were found while the circuit was built, and rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn).
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B9 were found while the circuit was built, rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn), and rows C1 to C7 and P1 to P5 come from the review of the complete design and of the plan for the work beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,63 @@ The plan was reviewed before any design work, and a second reading of the plan f
      - minor
      - The fault is planted on PG's synchroniser alone, and the logic bench checks exact counts with PG placed at stated phases of the clock (25, 50 and 75 ns after a rising edge around the model, 40 ns from the bench's own PG). Under the fault every count stopped by PG reads one less.
      - Fault ``pg_one_flop`` (fails ``logic_bench``).
+   * - C1
+     - After a 1 kohm overload or a clock pause with EN high, the amplifier holds the pass gate at ground and VREG follows the recovering pump to 3.29 V to 3.58 V with PG high (recovery bench on the design before the repairs, the run record "Recovery bench on the design before the repairs").
+     - major
+     - Partly. A loss of VPUMP now re-enters the clock generator's soft drive and clears the core's enable until FULL returns, so the soft start ramps again and VREG comes back along it: after the overload and both pauses VREG peaks at 2.800 V at every corner (recovery bench, RUNREF). The current limit and the anti-windup that keep VREG up through a short overload belong to the regulator core and are not built yet.
+     - Own rows ``plate_bias_restart`` and ``recovery_pg_edges`` (recovery bench, every corner). The rows on VREG after each release come with the current limit.
+   * - C2
+     - A clock restart after a 3 us pause meets a VPUMP of 1.9 V to 2.1 V at full drive and lifts a top plate 0.47 V to 0.64 V over its well, 0.46 V to 0.76 V after a 10 us pause.
+     - major
+     - The clock generator counts its soft and medium drive in CLK edges (32 and 16) and re-enters them once after each loss of VPUMP, re-armed by FULL with VPUMP good. The VPUMP detector follows 2 VDD with about 0.2 V of hysteresis (the note "Re-entry of soft drive after a loss of VPUMP"). The largest bias after a restart is now RESTART_FIG.
+     - Own rows ``plate_bias_restart`` (every corner), ``plate_bias_restart_test`` (slow corner, TEST high), ``detector_hysteresis`` and ``detector_edges`` (detector bench, every corner).
+   * - C3
+     - The soft start's resistor hangs from VREF to a grounded capacitor while EN is low (16 uA to 19 uA) and dips VREF by 166 mV to 194 mV at every enable through the bench's 10 kohm.
+     - major
+     - The soft start's 20 pF is charged from a mirror of IBIAS and joined to VREF through 100 kohm only 8 mV to 11 mV below it, and the power-good comparator's reference input reaches its input pair through 500 kohm and 4 pF (the note "Soft start from a mirror, with a handover to VREF"). VREF_FIG.
+     - Own rows ``vref_pin_current`` and ``vref_step_enable``, ``vref_step_step``, ``vref_step_overload``, ``vref_step_pause3`` and ``vref_step_pause10`` (recovery bench, every corner).
+   * - C4
+     - A load step from 0 to 100 uA and back with 10 ns edges takes VREG to 2.709 V and 2.891 V at the fast corner.
+     - major
+     - None yet. The loop's crossover at no load is raised with the regulator core's redesign.
+     - The recovery bench prints VREG's extremes in the load step (``vreg_max_step_v``, ``vreg_min_step_v``); the row comes with the core's redesign.
+   * - C5
+     - The test mode's count hardly depends on the pump, so a die with both flying capacitors at half value passes.
+     - major
+     - With TEST high, regctl switches a 100 uA test load (ten times the IBIAS diode, 97.9 uA to 98.6 uA at the three corners) onto VREG, and the co-simulation takes its load from it. ``make screen`` runs the co-simulation on copies of the design with ten defect patches at the three corners (SCREEN_REF).
+     - Locked row ``testmode_count`` (cosim bench, with the test load), and the screen's run record.
+   * - C6
+     - The model's power-good came 2 to 7 cycles ahead of the transistors'.
+     - minor
+     - The model counts the clock generator's drive steps in clock edges, with a load line fitted for each step, ramps its reference at the soft start's fitted slope after a wake-up delay fitted from the regulator's start-up run, and carries the test load measured in a core run. MODEL_FIG.
+     - Own row ``model_pg_time`` (model bench, every corner), and the logic bench's windows round the model's count of 94 at typical with TEST high.
+   * - C7
+     - PG glitched for 3.6 ns when an overload was released, because VPUMP then carries about 140 mV of ripple at the VPUMP-low gate's release level.
+     - minor
+     - The gate's reference is filtered, its VPUMP filter lengthened to about 160 ns and its hysteresis raised to about 190 mV, and the sag bench applies a 160 mV sawtooth at 20 MHz and 10 MHz (the note "Power-good glitch at pump edges under an overload").
+     - Own rows ``pg_edges_sag``, ``pg_edges_overload`` and ``pg_edges_sag_10mhz`` (power-good sag bench, every corner), and ``recovery_pg_edges`` (one fall and one rise at each overload and pause, none at the load step).
+   * - P1
+     - A soft start fed from VREF through a resistor still loads VREF at every enable.
+     - major
+     - The capacitor is charged from the IBIAS mirror and VREF is joined only for the last millivolts, as in C3.
+     - Own rows ``vref_step_enable`` and the other ``vref_step`` rows.
+   * - P2
+     - Restart triggers keyed to power-good or to the VPUMP detector fire in every normal start-up.
+     - major
+     - No soft-start restart is keyed to power-good. The re-entry is keyed to a loss of VPUMP only after FULL has returned with VPUMP good, which a normal start-up never gives. The anti-windup clamp comes with the regulator core's redesign.
+     - Locked ``settle`` and ``startup`` rows and own ``startup_peak`` row (pump bench, every corner), which are still met.
+   * - P3
+     - Soft drive re-entered on the VPUMP detector either never ends or fails after a long pause.
+     - major
+     - The steps are counted in CLK edges, so a pause freezes them. One re-entry per loss, re-armed by FULL with VPUMP good, and the detector's hysteresis is more than twice the ripple.
+     - Own rows ``plate_bias_restart`` with 3 us and 10 us pauses, and ``plate_bias_restart_test`` at the slow corner with TEST high.
+   * - P4
+     - A deep n-well on VPUMP would forward-bias the pump's isolated p-well, and no extraction shows it.
+     - major
+     - The deep n-well is on VDD in the schematic. The check of the tap's net in the extraction comes with the drawn pump.
+     - Doubler netlist; the drawn pump's configuration when it is drawn.
+   * - P5
+     - Transient rows judged against the full window let a 3-sigma die leave it.
+     - minor
+     - The rows on VREG after a release and in a load step use 2.741 V to 2.863 V. They come with the regulator core's redesign.
+     - The recovery bench's VREG figures.
