@@ -24,6 +24,9 @@ Rtest vdd test 1k
 * the IP, loaded by its own 100 uA test load while TEST is high
 XJARS vdd 0 clk en test vref ibias vreg pg jars
 XCL vreg 0 sky130_fd_pr__cap_mim_m3_1 w=316.2 l=316.2
+
+* any load above the 100 uA that the test load carries
+Bextra vreg 0 i = {max(iload - 100u, 0)} * v(vreg) / 2.8
 Cpg pg 0 10f
 
 * test mode in Icarus, TEST high, window 0 to 1023
