@@ -409,6 +409,9 @@ def pump_parameters(run, results, capacitance):
     v0, rout, residual = fit_load_line(currents, voltages)
     soft_v0, soft_rout, _ = fit_load_line(currents, soft_finals)
     medium_v0, medium_rout, _ = fit_load_line(currents, medium_finals)
+
+    # A softer step whose final value hardly moves with load can fit a resistance a few ohms below zero
+    soft_rout, medium_rout = max(soft_rout, 0.0), max(medium_rout, 0.0)
     line = np.column_stack([currents, voltages, v0 - rout * np.asarray(currents)])
     np.savetxt(run.folder / "loadline.csv", line, delimiter=",", header="current_a,vpump_v,fit_v",
                comments="", fmt="%.6e")
