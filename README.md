@@ -99,6 +99,7 @@ You need the SKY130 PDK in `$PDK_ROOT`, ngspice with its Icarus bridge for `d_co
 | `make layout` | Draws the regulator core with its Magic script into `build/layout` (.mag and .gds) |
 | `make layout-picture` | Writes the layout picture `doc/regcore-layout.png` from the drawn core |
 | `make plots` | Draws the datasheet's curves into `doc/` from the last `signoff run signoff/jars.toml` |
+| `make screen` | The test-mode screen: the co-simulation at the three corners on copies of the design with each defect patch in `tests/screen/`, recorded in `runs/screen-*.md` |
 | `make crossings` | The short benches of every block at the five crossings of the specification's ranges, logged in `runs/crossings-*.log` with the supply current at each (`CROSSINGS_JOBS` sets the cores) |
 
 CI runs `.ci/run`, which installs what it needs (Debian's `iverilog` among its packages), builds everything (`make`) and runs `make test`. The co-simulation needs the Icarus Verilog that ngspice's `ivlng` bridge was built against, which is Icarus 13 first on PATH here; the logic, reset and model benches compile with the same `iverilog`.
@@ -114,18 +115,19 @@ CI runs `.ci/run`, which installs what it needs (Debian's `iverilog` among its p
 | IBIAS | input | 10 uA into the pin | bias current, sunk by an NMOS diode |
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of the user's decoupling |
 | PG | output | VDD | power-good, high above 92% of 2.8 V |
+| TEST | input | VDD | test mode; high switches a 100 uA test load (a mirror of IBIAS) onto VREG |
 
 EN must stay low for at least 2 us between enables, so that VREG and VPUMP discharge and the next enable starts as after power-up, with power-good low until the output rises again. After EN rises, VREG stays near ground for about 5 us while the pump comes up, then rises with the soft start. The parked pass device carries about 1 uA once VPUMP has passed the detector's trip, so VREG may creep up to 0.3 V before the regulator starts (0.0008 V to 0.204 V over the sign-off corners with the extracted core, in the sign-off run with the extracted core of 2026-12-25; own row `pass_hold`). The test-mode logic (`rtl/testmode.sv`) is a separate digital block on VDD that shares CLK and EN and takes PG; its ports and the test procedure are in the datasheet.
 
 ## Design
 
-The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for about 3 us, then through about 500 ohm for about 2 us, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up. From about 0.4 us after EN falls, a switch under the output pull-downs holds both bottom plates near ground, so a top plate that charges from VDD cannot lift its bottom plate and outrun its well.
+The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for 32 clock cycles, then through about 500 ohm for 16 more, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up. The steps are counted in CLK edges, so a pause of CLK freezes them, and they are entered again once after each loss of VPUMP (the VPUMP detector's falling trip, about 2 VDD - 0.55 V, with about 0.2 V of hysteresis). A loss re-arms only once full drive has returned with VPUMP good, and the regulator's core stays parked until full drive returns, so after an overload or a clock pause the output comes back along a new soft start. From about 0.4 us after EN falls, a switch under the output pull-downs holds both bottom plates near ground, so a top plate that charges from VDD cannot lift its bottom plate and outrun its well.
 
-The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's trip (VDD + 0.87 V to 1.27 V over the 17 corners of the search on the schematic, the run record "VPUMP detector trip over the 17 search corners") and the clock generator reports full plate drive (FULL), and it clears when EN falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises through an RC soft start. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
+The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's rising trip (about 2 VDD - 0.35 V, detector bench) and the clock generator reports full plate drive (FULL), and it clears when EN or FULL falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises on a 20 pF capacitor charged from a mirror of IBIAS at about 0.31 V/us, slowing over its last 0.35 V, and a comparator joins it to VREF through 100 kohm once it is 8 mV to 11 mV short, so VREF supplies no charge during the ramp and none at all while EN is low. With TEST high a 100 uA test load, ten times the IBIAS diode, sinks current from VREG, so the test mode's count measures a start-up at the rated load. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
 
-The power-good comparator compares PGTAP with VREF through a PMOS pair with a cross-coupled load, which sets its hysteresis. Its VPUMP-low gate holds PG low while VPUMP is too low for that decision: a divider of VPUMP feeds a small comparator against VREF that runs from VDD, so the gate works with VPUMP at zero and its trip does not follow VDD.
+The power-good comparator compares PGTAP with VREF through a PMOS pair with a cross-coupled load, which sets its hysteresis. Its VPUMP-low gate holds PG low while VPUMP is too low for that decision: a divider of VPUMP feeds a small comparator against a filtered copy of VREF that runs from VDD, so the gate works with VPUMP at zero and its trip does not follow VDD. The gate closes near 2.68 V and opens near 2.87 V of mean VPUMP, a hysteresis larger than the 160 mV of sawtooth ripple that VPUMP carries when an overload pulls it down. The comparator's own input pair takes VREF through 500 kohm and 4 pF, so that a collapse of VPUMP does not kick the reference pin.
 
-The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP, the feed-forward capacitor and the soft start's resistor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
+The error amplifier is a two-stage Miller amplifier with a PMOS input pair. Its sizes, the Miller network, the capacitor from the pass gate to VPUMP and the feed-forward capacitor come from a corner-based search (`sizing/`), which simulates the amplifier in the regulator core's loop at 17 corners: every combination of process (ss, ff, sf, fs), supply end and temperature end, plus nominal. The search keeps a list of worst corners for each requirement, optimises with scipy against those lists only, then evaluates every corner, adds each new failing corner to its list, and repeats until no corner fails. It prints each figure with its worst corner after every full evaluation.
 
 The requirements are design targets with margin over the specification: phase margin of at least 55 deg and gain margin of at least 10 dB at 0 and 100 uA, DC loop gain of at least 60 dB, output error within 1% at both loads and both ends of VPUMP, rejection of VPUMP of at least 30 dB at 10 MHz and 20 MHz, start-up within 8 us with under 1% overshoot, positive saturation margins, at most 30 uA in the amplifier, and the area of what it sizes at the nominal corner. The search is bounded by counts (100 optimiser evaluations a pass, 4 passes, seed 1) and keeps one ngspice process per corner for the whole run.
 
@@ -135,7 +137,7 @@ The requirements are design targets with margin over the specification: phase ma
 | Same optimiser, start and seed, every corner for every candidate | `runs/size-ea-full.log` | 41 | 697 | every requirement met at all 17 corners after 2 full evaluations |
 | Committed sizes, no optimiser pass | `runs/check-ea.log` | 0 | 17 | every requirement met at all 17 corners |
 
-The corner-based search needed 2.6 times fewer corner simulations than the full-corner search. Both searches ran on an earlier version of the regulator core's enable logic (no enable latch, a smaller replica of the pass device and a wider VPUMP detector). The committed sizes, rounded from the corner-based search, were checked again at all 17 corners on the committed core, which is the third run.
+The corner-based search needed 2.6 times fewer corner simulations than the full-corner search. Both searches ran on an earlier version of the regulator core's enable logic (no enable latch, a smaller replica of the pass device and a wider VPUMP detector). The committed sizes, rounded from the corner-based search, were checked again at all 17 corners on the committed core, which is the third run. The searches also sized the resistor of the former RC soft start, which the mirror-charged soft start has since replaced; they have not been rerun on it.
 
 ## Repository
 
@@ -153,6 +155,6 @@ The corner-based search needed 2.6 times fewer corner simulations than the full-
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `runs/` | Logs of runs too long for CI |
 | `doc/` | The datasheet and its curves with their script, the design review table, the layout picture and its script, the results-table script, and notes on design failures |
-| `tests/` | pytest tests, planted faults, and the model parameters that the logic bench uses (`tests/cases/`) |
+| `tests/` | pytest tests, planted faults, the screen's defect patches (`tests/screen/`), and the model parameters that the logic bench uses (`tests/cases/`) |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`.

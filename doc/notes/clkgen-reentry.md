@@ -41,3 +41,7 @@ Recovery testbench at 100 uA, schematic with the extracted core (`signoff sim si
 The smallest margin is the restart after the 10 us pause at slow. VPUMP is parked at the falling trip and drops to 1.98 V during the pause, drained by the bias currents that stay on from VPUMP, so the first soft edge meets it in the range where the wells rest a threshold above VPUMP. If you add a load on VPUMP that stays on while the core is parked, check this restart first. The overload still pulls VPUMP down under full drive for about 0.1 us before the detector falls, and at slow VPUMP drops by 0.4 V in that time.
 
 Because the core now parks at each loss, VREG no longer overshoots after the overload and the pauses. It falls under the load while the core is parked (to 0.10 V after the 10 us pause at slow) and comes back with the soft start, within about 5 us after the overload and about 10 us after the pauses.
+
+## Start-up dip at the slow corner
+
+The falling trip at 2 VDD - 0.55 V (2.87 V at slow) meets the recovery testbench's restart row at every corner, but at slow and 100 uA the regulator's soft start pulls VPUMP down to 2.815 V for a few hundred nanoseconds, 2.3 us after full drive (a hand-run copy of the pump testbench that prints VPUMP's minimum). That is 50 mV under the falling trip, and LOSS stays low only because the dip is short. A trip lowered to 2 VDD - 0.7 V (2.69 V at slow) clears the dip by 0.12 V, but then the 1 kohm overload drains VPUMP under full drive before LOSS rises, and a top plate rose 0.370 V, 0.331 V and 0.304 V over its well at typical, slow and fast (recovery testbench, hand-run). The committed trip is the first of the two, and the dip stays on the pending list until the regulator core's current limit keeps an overload from draining VPUMP, which lets the trip move down.
