@@ -140,17 +140,17 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - C1
      - After a 1 kohm overload or a clock pause with EN high, the amplifier holds the pass gate at ground and VREG follows the recovering pump to 3.29 V to 3.58 V with PG high (recovery bench on the design before the repairs, the run record "Recovery bench on the design before the repairs").
      - major
-     - Partly. A loss of VPUMP now re-enters the clock generator's soft drive and clears the core's enable until FULL returns, so the soft start ramps again and VREG comes back along it: after the overload and both pauses VREG peaks at 2.800 V at every corner (recovery bench, RUNREF). The current limit and the anti-windup that keep VREG up through a short overload belong to the regulator core and are not built yet.
+     - Partly. A loss of VPUMP now re-enters the clock generator's soft drive and clears the core's enable until FULL returns, so the soft start ramps again and VREG comes back along it: after the overload and both pauses VREG peaks at 2.800 V at every corner (recovery bench, sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26"). The current limit and the anti-windup that keep VREG up through a short overload belong to the regulator core and are not built yet.
      - Own rows ``plate_bias_restart`` and ``recovery_pg_edges`` (recovery bench, every corner). The rows on VREG after each release come with the current limit.
    * - C2
      - A clock restart after a 3 us pause meets a VPUMP of 1.9 V to 2.1 V at full drive and lifts a top plate 0.47 V to 0.64 V over its well, 0.46 V to 0.76 V after a 10 us pause.
      - major
-     - The clock generator counts its soft and medium drive in CLK edges (32 and 16) and re-enters them once after each loss of VPUMP, re-armed by FULL with VPUMP good. The VPUMP detector follows 2 VDD with about 0.2 V of hysteresis (the note "Re-entry of soft drive after a loss of VPUMP"). The largest bias after a restart is now RESTART_FIG.
+     - The clock generator counts its soft and medium drive in CLK edges (32 and 16) and re-enters them once after each loss of VPUMP, re-armed by FULL with VPUMP good. The VPUMP detector follows 2 VDD with about 0.2 V of hysteresis (the note "Re-entry of soft drive after a loss of VPUMP"). The largest bias after a restart is now 0.260 V, 0.284 V and 0.193 V at typical, slow and fast at 100 uA, and 0.284 V at slow with TEST high (recovery bench, sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26"). The falling trip lies 50 mV above the regulator's start-up dip at slow and 100 uA, which stays on the pending list.
      - Own rows ``plate_bias_restart`` (every corner), ``plate_bias_restart_test`` (slow corner, TEST high), ``detector_hysteresis`` and ``detector_edges`` (detector bench, every corner).
    * - C3
      - The soft start's resistor hangs from VREF to a grounded capacitor while EN is low (16 uA to 19 uA) and dips VREF by 166 mV to 194 mV at every enable through the bench's 10 kohm.
      - major
-     - The soft start's 20 pF is charged from a mirror of IBIAS and joined to VREF through 100 kohm only 8 mV to 11 mV below it, and the power-good comparator's reference input reaches its input pair through 500 kohm and 4 pF (the note "Soft start from a mirror, with a handover to VREF"). VREF_FIG.
+     - The soft start's 20 pF is charged from a mirror of IBIAS and joined to VREF through 100 kohm only 8 mV to 11 mV below it, and the power-good comparator's reference input reaches its input pair through 500 kohm and 4 pF (the note "Soft start from a mirror, with a handover to VREF"). The pin draws no current while EN is low, and VREF moves by at most 0.84 mV at the enable and at each event of the recovery bench at every corner (sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26").
      - Own rows ``vref_pin_current`` and ``vref_step_enable``, ``vref_step_step``, ``vref_step_overload``, ``vref_step_pause3`` and ``vref_step_pause10`` (recovery bench, every corner).
    * - C4
      - A load step from 0 to 100 uA and back with 10 ns edges takes VREG to 2.709 V and 2.891 V at the fast corner.
@@ -160,12 +160,12 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - C5
      - The test mode's count hardly depends on the pump, so a die with both flying capacitors at half value passes.
      - major
-     - With TEST high, regctl switches a 100 uA test load (ten times the IBIAS diode, 97.9 uA to 98.6 uA at the three corners) onto VREG, and the co-simulation takes its load from it. ``make screen`` runs the co-simulation on copies of the design with ten defect patches at the three corners (SCREEN_REF).
+     - With TEST high, regctl switches a 100 uA test load (ten times the IBIAS diode, 97.9 uA to 98.6 uA at the three corners) onto VREG, and the co-simulation takes its load from it. ``make screen`` runs the co-simulation on copies of the design with ten defect patches at the three corners (the run record "Test-mode screen, 2026-12-26").
      - Locked row ``testmode_count`` (cosim bench, with the test load), and the screen's run record.
    * - C6
      - The model's power-good came 2 to 7 cycles ahead of the transistors'.
      - minor
-     - The model counts the clock generator's drive steps in clock edges, with a load line fitted for each step, ramps its reference at the soft start's fitted slope after a wake-up delay fitted from the regulator's start-up run, and carries the test load measured in a core run. MODEL_FIG.
+     - The model counts the clock generator's drive steps in clock edges, with a load line fitted for each step, ramps its reference at the soft start's fitted slope after a wake-up delay fitted from the regulator's start-up run, and carries the test load measured in a core run. Its power-good time is 0.19 cycles and 0.11 cycles early at slow and typical (model bench, sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26"); the run at fast failed there on a fitted soft-drive resistance of -3.9 ohm, which the bench now takes as zero.
      - Own row ``model_pg_time`` (model bench, every corner), and the logic bench's windows round the model's count of 94 at typical with TEST high.
    * - C7
      - PG glitched for 3.6 ns when an overload was released, because VPUMP then carries about 140 mV of ripple at the VPUMP-low gate's release level.

@@ -16,7 +16,7 @@ Every figure in this datasheet comes from the sign-off run of 2026-12-25 (the ru
 | IBIAS | input | 10 uA into the pin | bias current |
 | VREG | output | 2.8 V | regulated rail, 0 to 100 uA, with 200 pF of decoupling on the die |
 | PG | output | VDD | power-good, high while VREG is above 92% of 2.8 V |
-| TEST | input | VDD | test mode enable, active high |
+| TEST | input | VDD | test mode enable, active high; also switches a 100 uA test load onto VREG |
 | WIN_LO[9:0], WIN_HI[9:0] | input | VDD | pass window of the count, in clock cycles |
 | DONE | output | VDD | the count is final |
 | PASS | output | VDD | PG rose and WIN_LO <= count <= WIN_HI |
@@ -37,13 +37,17 @@ Every figure in this datasheet comes from the sign-off run of 2026-12-25 (the ru
 
 ## Normal operation
 
-Hold EN low for at least 2 us, then raise it with CLK running. The clock generator drives the doubler softly for about 5 us so that no top plate outruns its well, then at full strength. The regulator waits until VPUMP has passed its detector and the pump is at full drive, then its reference rises through a soft start. VREG settles within 2% of its final value 9.9 us to 10.4 us after EN, and PG rises 8.4 us to 8.7 us after EN, over the three corners at 0 and 100 uA (pump bench). At 100 uA the supply draws 334 uA to 563 uA from VDD, and 177 uA at typical with no load.
+Hold EN low for at least 2 us, then raise it with CLK running. The clock generator drives the doubler softly for 32 clock cycles and through about 500 ohm for 16 more so that no top plate outruns its well, then at full strength. The regulator waits until VPUMP has passed its detector and the pump is at full drive, then its reference ramps from a mirror of IBIAS at about 0.31 V/us and joins VREF for its last 8 mV to 11 mV, so VREF supplies no charge. VREG settles within 2% of its final value 10.0 us to 10.4 us after EN, and PG rises 9.2 us to 9.5 us after EN, over the three corners at 0 and 100 uA (pump bench, sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26"). The VREF pin draws no current while EN is low, and VREF moves by at most 0.83 mV through its 10 kohm source at the enable (recovery bench, same run).
 
 ![Start-up from EN at 100 uA, typical: VPUMP, VREG and PG on the transistors and in the model](startup.png)
 
 During the soft start the power-good tap leads VREG by about 60 mV, because the feed-forward capacitor across the divider's upper section couples the ramp into it. At typical and 100 uA PG therefore rises with VREG at 2.541 V, about 0.2 us before VREG reaches the 2.585 V trip (model bench, transistor run at typical). The rising trip of 2.584 V to 2.588 V and the hysteresis of 49.8 mV to 53.0 mV hold for slow changes of VREG (power-good benches).
 
 Pull EN low to turn Jars off. The pump stops, switches empty VREG and VPUMP, and PG falls at once. After 2 us VREG is below 18 mV and VPUMP below 73 mV, so the next enable starts as after power-up.
+
+## Recovery
+
+A loss of VPUMP with EN high (an overload on VREG, or CLK held low) is seen by the VPUMP detector, whose falling trip lies near 2 VDD - 0.55 V with about 0.2 V of hysteresis. The clock generator then runs its soft and medium drive again, counted in CLK edges so that a clock pause freezes them, and the regulator parks and starts again along its soft start once full drive returns. PG falls once and rises once at each such event. In the recovery bench at 100 uA (a 1 kohm overload for 5 us, CLK held low for 3 us and for 10 us), VREG returns to within 2% 5.0 us to 5.4 us after the overload's release and 8.9 us to 10.3 us after each restart of CLK, peaks at 2.800 V at most, a top plate rises at most 0.284 V over its well, and VREF moves by at most 0.84 mV, over the three corners (sign-off run of 2026-12-26 on commit 24b68b5). A load step from 0 to 100 uA and back with 10 ns edges moves VREG between 2.707 V and 2.887 V at the fast corner (same run); no row holds it yet.
 
 ## Characteristics
 
@@ -148,7 +152,9 @@ To screen a die:
 4. Read PASS.
 5. Read the count on SCAN_OUT: sample it once in each of the 10 clock cycles that start at the rising edge where DONE rose, MSB first.
 
-A count of N means power-good rose between N - 1 and N + 1 clock cycles after EN. A count of 1023 with PASS low means PG never rose within 102.3 us. On the transistors PG rises 8.4 us to 8.7 us after EN over the three corners at 0 and 100 uA (pump bench), so a good die counts 83 to 87 cycles. In the co-simulation of the whole circuit with the logic, EN at 1.000 us and re-enables after 2 us EN-low pulses ending 30 ns and 70 ns after a clock edge gave counts of 86, 86 and 87 at typical, 85, 86 and 86 at slow and 85, 85 and 86 at fast, within 0.64 cycles of the power-good time measured on the transistors (cosim bench). A window of about 75 to 100 cycles leaves room for mismatch and tester timing; a count below it points to a stale or stuck power-good, and above it to a weak pump, a slow reference or a load on VREG.
+With TEST high the regulator's control switches a test load of 100 uA onto VREG, a mirror of IBIAS (97.9 uA to 98.6 uA at the three corners, regulator control alone with VREG held at 2.8 V), and releases it when TEST falls. The count therefore measures a start-up at the rated load, with no load needed on the tester. Leave VREG unloaded during the screen, or add the external load to the test load when you set the window.
+
+A count of N means power-good rose between N - 1 and N + 1 clock cycles after EN. A count of 1023 with PASS low means PG never rose within 102.3 us. SCREEN_TEXT
 
 ## Not met
 
