@@ -165,5 +165,7 @@ Every row of the specification is met in the sign-off run. These items stay open
 | Supply rejection in the loop's band | 6.4 dB to 10.5 dB between about 180 kHz and 3 MHz against the stretch row's 20 dB | the remedy changes the amplifier's output stage and the drawn core, after the whole specification is built |
 | No-load supply current, hot and fast | 323 uA and 357 uA at ff and 85 C (crossings run), over the 300 uA that the specification sets at typical | the row holds at typical (177 uA); the pump bench carries about 30 uA of numerical scatter |
 | Divider tap while VPUMP is emptied | FB falls to -0.304 V at ff, 1.89 V, 85 C, res high and cap low, against the own row's -0.3 V | FB is a poly node with no junction; the nodes with n+ drains stay above -0.07 V |
+| VPUMP detector against the start-up dip | at slow and 100 uA the soft start pulls VPUMP to 2.815 V for a few hundred nanoseconds, 50 mV under the detector's falling trip, and the soft drive is not re-entered only because the dip is short (hand-run pump bench) | a lower trip lets an overload lift a top plate 0.37 V over its well; the trip moves down once the regulator core has its current limit |
+| Output ripple, stretch | 1.46 mV at fast and 100 uA against the stretch row's 1 mV (sign-off run of 2026-12-26 on commit 24b68b5), 0.36 mV before the repairs | not yet traced |
 
 The no-load supply current from the pump bench carries about 30 uA of numerical scatter at the bench's 0.5 ns step, against a change of about 10 uA that a 0.1 ns step resolves (the note "Supply current of the pump bench at a 0.5 ns step"). The typical figure of 177 uA leaves the 300 uA row met either way.
