@@ -146,13 +146,16 @@ def report(results, descriptions, path, started, finished):
 
 
 def main():
+    global CORNERS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="dies built and simulated at once")
     parser.add_argument("--only", nargs="*", help="defect names to run, besides the good die")
+    parser.add_argument("--corners", default="typical,slow,fast", help="corners to run, with commas between them")
     parser.add_argument("--report", default=str(ROOT / "runs" / f"screen-{datetime.date.today().isoformat()}.md"))
     parser.add_argument("--report-only", action="store_true", help="write the report again from the last run's results")
     args = parser.parse_args()
     cache = WORK / "results.json"
+    CORNERS = tuple(args.corners.split(","))
 
     if args.report_only:
         if not cache.is_file():
