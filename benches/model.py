@@ -26,18 +26,18 @@ MODEL = ROOT / "model" / "jars_rnm.sv"
 TESTBENCH = DECKS / "jars_rnm_tb.sv"
 WORKERS = 3
 
-# Stimulus shared by the model and the whole circuit, as in the pump bench
+# Stimulus shared by the model and the whole circuit, with the output compared once it has settled
 CLOCK_PERIOD = 100e-9
 ENABLE = 1e-6
-STOP = 25e-6
-WINDOW = (23e-6, 25e-6)
+STOP = 16e-6
+WINDOW = (14e-6, 16e-6)
 SAMPLE = 5e-9
 
 # Load line: currents drawn from VPUMP, the first unloaded, and the window after full drive
 LOADLINE_CURRENTS = (0.0, 50e-6, 100e-6, 150e-6)
 LOADLINE_ENABLE = 0.5e-6
-LOADLINE_STOP = 12e-6
-LOADLINE_WINDOW = (11e-6, 12e-6)
+LOADLINE_STOP = 8e-6
+LOADLINE_WINDOW = (7e-6, 8e-6)
 
 # Regulator start-up: VPUMP ramp, the dropout plateau and its window
 STARTUP_ENABLE = 0.5e-6

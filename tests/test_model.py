@@ -178,8 +178,8 @@ def test_window_mean_takes_out_ripple():
 
 @pytest.mark.parametrize("model_level, circuit_level", [(2.805, 2.800), (2.800, 2.805)])
 def test_output_error_is_positive_either_way(model_level, circuit_level):
-    time = np.linspace(0, 25e-6, 5001)
-    ramp = np.where(time < 23e-6, 0.0, 1.0)
+    time = np.linspace(0, bench.STOP, 5001)
+    ramp = np.where(time < bench.WINDOW[0], 0.0, 1.0)
     model, circuit, error = bench.output_error_mv(time, model_level * ramp, time, circuit_level * ramp)
     assert error == pytest.approx(5.0, abs=0.2)
     assert model > circuit if model_level > circuit_level else model < circuit

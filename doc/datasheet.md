@@ -154,7 +154,7 @@ To screen a die:
 
 With TEST high the regulator's control switches a test load of 100 uA onto VREG, a mirror of IBIAS (97.9 uA to 98.6 uA at the three corners, regulator control alone with VREG held at 2.8 V), and releases it when TEST falls. The count therefore measures a start-up at the rated load, with no load needed on the tester. Leave VREG unloaded during the screen, or add the external load to the test load when you set the window.
 
-A count of N means power-good rose between N - 1 and N + 1 clock cycles after EN. A count of 1023 with PASS low means PG never rose within 102.3 us. SCREEN_TEXT
+A count of N means power-good rose between N - 1 and N + 1 clock cycles after EN. A count of 1023 with PASS low means PG never rose within 102.3 us. With the test load, a good die's power-good rises 9.2 us to 9.5 us after EN over the three corners (pump bench at 100 uA, sign-off run of 2026-12-26 on commit 24b68b5), so it counts about 92 to 95 cycles, and the screen (`make screen`) uses a window of 85 to 105 cycles. Which defects that window catches is not stated here until the screen's table has been run on this design; the screen and its defect patches are in place, and the run is on the pending list.
 
 ## Not met
 
