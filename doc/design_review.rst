@@ -160,8 +160,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - C5
      - The test mode's count hardly depends on the pump, so a die with both flying capacitors at half value passes.
      - major
-     - With TEST high, regctl switches a 100 uA test load (ten times the IBIAS diode, 97.9 uA to 98.6 uA at the three corners) onto VREG, and the co-simulation takes its load from it. ``make screen`` runs the co-simulation on copies of the design with ten defect patches at the three corners (the run record "Test-mode screen, 2026-12-26").
-     - Locked row ``testmode_count`` (cosim bench, with the test load), and the screen's run record.
+     - With TEST high, regctl switches a 100 uA test load (ten times the IBIAS diode, 97.9 uA to 98.6 uA at the three corners) onto VREG, and the co-simulation takes its load from it. ``make screen`` runs the co-simulation on copies of the design with ten defect patches at the three corners. Its table has not been run on this design yet, so what the count catches is still open on the pending list.
+     - Locked row ``testmode_count`` (cosim bench, with the test load), and ``make screen`` when it has been run.
    * - C6
      - The model's power-good came 2 to 7 cycles ahead of the transistors'.
      - minor
