@@ -25,7 +25,7 @@ Cpg pg 0 10f
 
 .control
 save v(xjars.vpump) v(vreg) v(pg)
-tran 0.5n @STOP@ 0 0.5n
+tran 0.5n @STOP@ 0 1n
 wrdata circuit.txt v(xjars.vpump) v(vreg) v(pg)
 echo "circuit_done = 1"
 .endc

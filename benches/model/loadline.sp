@@ -21,7 +21,7 @@ Rload vpump 0 @RLOAD@
 
 .control
 save v(vpump) v(full) v(en) v(clk) v(@MEDIUM@)
-tran 0.5n @STOP@ 0 0.5n
+tran 0.5n @STOP@ 0 1n
 wrdata loadline.txt v(vpump) v(full) v(en) v(clk) v(@MEDIUM@)
 echo "loadline_done = 1"
 .endc
