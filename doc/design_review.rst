@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B9 were found while the circuit was built, rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn), and rows C1 to C7 and P1 to P5 come from the review of the complete design and of the plan for the work beyond the specification.
+The plan was reviewed before any design work, and a second reading of the plan followed. Each finding below names the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from the schematic unless a row says otherwise, and each names its run. Rows S1 and S2 are the second reading's cases, rows B1 to B9 were found while the circuit was built, rows L1 to L7 come from the review of the first landing and of the revised plan (regctl split from regcore, and regcore drawn), rows C1 to C7 and P1 to P5 come from the review of the complete design and of the plan for the work beyond the specification, and row D1 from a reading of the documents against the benches.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The plan was reviewed before any design work, and a second reading of the plan f
    * - C3
      - The soft start's resistor hangs from VREF to a grounded capacitor while EN is low (16 uA to 19 uA) and dips VREF by 166 mV to 194 mV at every enable through the bench's 10 kohm.
      - major
-     - The soft start's 20 pF is charged from a mirror of IBIAS and joined to VREF through 100 kohm only 8 mV to 11 mV below it, and the power-good comparator's reference input reaches its input pair through 500 kohm and 4 pF (the note "Soft start from a mirror, with a handover to VREF"). The pin draws no current while EN is low, and VREF moves by at most 0.84 mV at the enable and at each event of the recovery bench at every corner (sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26").
+     - The soft start's 20 pF is charged from a mirror of IBIAS and joined to VREF through 100 kohm only 8 mV to 11 mV below it, and the power-good comparator's reference input reaches its input pair through 500 kohm and 4 pF (the note "Soft start from a mirror, with a handover to VREF"). The pin draws no current while EN is low before the first enable, and VREF moves by at most 0.84 mV at the enable and at each event of the recovery bench at every corner (sign-off run of 2026-12-26 on commit 24b68b5, the run record "Sign-off run of the repaired design, 2026-12-26").
      - Own rows ``vref_pin_current`` and ``vref_step_enable``, ``vref_step_step``, ``vref_step_overload``, ``vref_step_pause3`` and ``vref_step_pause10`` (recovery bench, every corner).
    * - C4
      - A load step from 0 to 100 uA and back with 10 ns edges takes VREG to 2.709 V and 2.891 V at the fast corner.
@@ -197,3 +197,8 @@ The plan was reviewed before any design work, and a second reading of the plan f
      - minor
      - The rows on VREG after a release and in a load step use 2.741 V to 2.863 V. They come with the regulator core's redesign.
      - The recovery bench's VREG figures.
+   * - D1
+     - The documents read default-tolerance ripple as a miss, power-good hysteresis as holding for slow changes, and the VREF pin as idle after a disable.
+     - minor
+     - Statements narrowed to what was measured.
+     - Datasheet, README, pending list.

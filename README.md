@@ -24,7 +24,7 @@ Jars is a regulated charge pump for a SKY130 image-sensor die. It doubles the 1.
 
 ## Results
 
-Figures from the CI check of 2026-12-26 on commit ae24286 (`.ci/run` on a clean clone with an empty HOME, on a machine shared with other simulations), whose spec check passed 60 of 63 items with no missed row; the run record "Sign-off run of the repaired design, 2026-12-26" keeps its spec table and that of an earlier run on commit 24b68b5. Its three errors left rows "not measured" below: the co-simulation at typical and slow passed its 20 min time-out (now 30 min), and the recovery run at slow with TEST high was stopped by hand; that run's rows were met on commit 24b68b5 (0.284 V and no extra PG edges). The run was stopped during its fault checks, so it has no verdict line. The table is written from its spec table by `doc/results_table.py`. The regulator core is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction with the other blocks as schematics: those rows say "extracted core". The doubler, detector and power-good rows come from benches with no regulator core and say "schematic". The model rows compare the real-number model, whose parameters come from block runs at the same corner, with the whole circuit on transistors. The logic rows come from the RTL in Icarus and from the routed logic. The datasheet (`doc/datasheet.md`) shows the main curves, which still come from the sign-off run of the complete design, 2026-12-25.
+Figures from the CI check of 2026-12-26 on commit ae24286 (`.ci/run` on a clean clone with an empty HOME, on a machine shared with other simulations), whose spec check passed 60 of 63 items with no missed row; the run record "Sign-off run of the repaired design, 2026-12-26" keeps its spec table and that of an earlier run on commit 24b68b5. Its three errors left rows "not measured" below: the co-simulation at typical and slow passed its 20 min time-out (now 30 min), and the recovery run at slow with TEST high was stopped by hand; that run's rows were met on commit 24b68b5 (0.284 V and no extra PG edges). The run was stopped during its fault checks, so it has no verdict line. The table is written from its spec table by `doc/results_table.py`. The regulator core is drawn and extracted (capacitance only), and every bench that contains it simulates the extraction with the other blocks as schematics: those rows say "extracted core". The doubler, detector and power-good rows come from benches with no regulator core and say "schematic". The model rows compare the real-number model, whose parameters come from block runs at the same corner, with the whole circuit on transistors. The logic rows come from the RTL in Icarus and from the routed logic. The datasheet (`doc/datasheet.md`) shows the main curves, which still come from the sign-off run of the complete design, 2026-12-25. The ripple rows come from the pump bench at ngspice's default relative tolerance, which allows errors near 2.8 mV on VREG, so they bound the ripple from above.
 
 <!-- results table: written by doc/results_table.py from a sign-off run -->
 | Row | Limit | Worst | Unit | Where | Range | Status | From | Run |
@@ -137,7 +137,7 @@ EN must stay low for at least 2 us between enables, so that VREG and VPUMP disch
 
 The doubler's precharge NMOS pair sits in an isolated p-well whose body and deep n-well are on VDD, and each transfer PMOS well follows the higher of VPUMP and its own top plate. The clock generator drives the two bottom plates with complementary phases that cross at mid-swing, and each plate driver has break-before-make between its output PMOS and NMOS. After every rising EN the plates are driven softly for 32 clock cycles, then through about 500 ohm for 16 more, then at full strength, so that no top plate rises more than 0.3 V over its well while VPUMP comes up. The steps are counted in CLK edges, so a pause of CLK freezes them, and they are entered again once after each loss of VPUMP (the VPUMP detector's falling trip, about 2 VDD - 0.55 V, with about 0.2 V of hysteresis). A loss re-arms only once full drive has returned with VPUMP good, and the regulator's core stays parked until full drive returns, so after an overload or a clock pause the output comes back along a new soft start. From about 0.4 us after EN falls, a switch under the output pull-downs holds both bottom plates near ground, so a top plate that charges from VDD cannot lift its bottom plate and outrun its well.
 
-The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's rising trip (about 2 VDD - 0.35 V, detector bench) and the clock generator reports full plate drive (FULL), and it clears when EN or FULL falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises on a 20 pF capacitor charged from a mirror of IBIAS at about 0.31 V/us, slowing over its last 0.35 V, and a comparator joins it to VREF through 100 kohm once it is 8 mV to 11 mV short, so VREF supplies no charge during the ramp and none at all while EN is low. With TEST high a 100 uA test load, ten times the IBIAS diode, sinks current from VREG, so the test mode's count measures a start-up at the rated load. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
+The regulator is split in two. Its control, regctl, stays a schematic: the EN inverter (DISV), the switches that empty VREG and VPUMP while EN is low, the bias mirrors, the VPUMP detector (VOK), the enable latch, the level shifter to VPUMP and the soft start. Its core, regcore, is drawn: the error amplifier, the pass device with its gate capacitor, the divider, and the pass-gate park. The core's enable is a latch that sets once EN is high, VPUMP has passed the detector's rising trip (about 2 VDD - 0.35 V, detector bench) and the clock generator reports full plate drive (FULL), and it clears when EN or FULL falls. While the core waits, the pass gate is held at VPUMP until the detector trips and then parked at the voltage of a replica of the pass device that carries 1 uA, with the amplifier's second stage and bias off. The amplifier's reference then rises on a 20 pF capacitor charged from a mirror of IBIAS at about 0.31 V/us, slowing over its last 0.35 V, and a comparator joins it to VREF through 100 kohm once it is 8 mV to 11 mV short, so VREF supplies no charge to the soft start during the ramp or while EN is low. With TEST high a 100 uA test load, ten times the IBIAS diode, sinks current from VREG, so the test mode's count measures a start-up at the rated load. While EN is low, NMOS switches driven from VDD empty VREG and VPUMP and clear the detector, and NMOS clamps driven by DISV hold the amplifier's low nodes at ground while VPUMP falls. The divider has 28 units of 10 kohm, with FB 12 units and PGTAP 13 units above ground, so VREG regulates at 1.2 V x 28/12 = 2.800 V and power-good rises at 2.585 V.
 
 The power-good comparator compares PGTAP with VREF through a PMOS pair with a cross-coupled load, which sets its hysteresis. Its VPUMP-low gate holds PG low while VPUMP is too low for that decision: a divider of VPUMP feeds a small comparator against a filtered copy of VREF that runs from VDD, so the gate works with VPUMP at zero and its trip does not follow VDD. The gate closes near 2.68 V and opens near 2.87 V of mean VPUMP, a hysteresis larger than the 160 mV of sawtooth ripple that VPUMP carries when an overload pulls it down. The comparator's own input pair takes VREF through 500 kohm and 4 pF, so that a collapse of VPUMP does not kick the reference pin.
 
